@@ -1,0 +1,40 @@
+regfold integrator current over the capacitor swing
+.param vin = {vin}
+.param vcm = {vdd/2 + vcm_offset}
+
+Vsupply vdd 0 {vdd}
+Ibias vdd ibias_pin 1u
+Rbias_shunt vdd ibias_pin 1g
+
+Vcm cm 0 {vcm}
+Vdiff_p inp_src cm {vin/2}
+Vdiff_n inn_src cm {-vin/2}
+Rsource_p inp_src inp 10k
+Rsource_n inn_src inn 10k
+
+* narrow range through the same kit inverters as the top
+Vwide wide_src 0 0
+Rwide wide_src wide_in 1k
+Xwide_a wide_in 0 0 vdd vdd wide_n sky130_fd_sc_hd__inv_1
+Xwide_b wide_n 0 0 vdd vdd wide_i sky130_fd_sc_hd__inv_1
+
+Xbias vdd 0 ibias_pin wide_i vbn vbp vbota vbcmp vref bias
+Xgm vdd 0 inp inn wide_i vbn vbp outa outb gm_stage
+Xinject_a vdd 0 outa x vref vbota bdi
+Xinject_b vdd 0 outb 0 vref vbota bdi
+Xwires 0 outa outb x vref vbota vbcmp vbn vbp regfold_wires
+
+* the capacitor node, held at points across its swing
+Vx x 0 0.25
+
+.control
+set num_threads=1
+save i(vx)
+dc vx 0.025 0.475 0.05
+let injected = i(vx)
+let current_na = mean(injected) * 1e9
+let spread_na = (vecmax(injected) - vecmin(injected)) * 1e9
+echo "current_na = $&current_na"
+echo "spread_na = $&spread_na"
+.endc
+.end

@@ -1,0 +1,63 @@
+regfold whole channel, one conversion frame
+.param vin = {vin}
+.param wide = {wide}
+.param period = 3.90625u
+.param ramp_start = {1u + 266*period}
+.param ramp_end = {1u + 330*period}
+.param frame_end = {1u + 342*period}
+.param vcm = {vdd/2 + vcm_offset}
+
+* supply and bench references
+Vsupply vdd 0 {vdd}
+Ibias vdd ibias_pin 1u
+Rbias_shunt vdd ibias_pin 1g
+
+* sensor through its source impedance
+Vcm cm 0 {vcm}
+Vdiff_p inp_src cm {vin/2}
+Vdiff_n inn_src cm {-vin/2}
+Rsource_p inp_src inp 10k
+Rsource_n inn_src inn 10k
+
+* bench ramp: threshold during integration, falls over cycles 264 to 327
+Vramp ramp_src 0 pwl(0 0.5 {ramp_start} 0.5 {ramp_end} 0 {frame_end} 0)
+Rramp ramp_src vramp 1k
+
+* bench clock and reset
+Vclock clock 0 pulse(0 {vdd} 1u 1n 1n {period/2 - 1n} {period})
+Vreset reset 0 pwl(0 0 {1u + 2.5*period} 0 {1u + 2.5*period + 1n} {vdd})
+Vwide wide_request 0 {wide*vdd}
+
+* channel
+Xchannel vdd 0 inp inn ibias_pin vramp wide_in integrate_in clear_in folds2 folds1 folds0 comp regfold
+
+* logic loads on the channel outputs
+Cload2 folds2 0 5f
+Cload1 folds1 0 5f
+Cload0 folds0 0 5f
+Cloadc comp 0 5f
+
+* logic in Icarus through bridges with set delays
+.model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-10 fall_delay=1e-10
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=2e-9 t_fall=2e-9
+.model sequencer d_cosim simulation="ivlng" sim_args=["{logic}"]
+Abridge_in [clock reset folds2 folds1 folds0 comp wide_request] [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide_request] to_logic
+Alogic [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide_request] [d_integrate d_clear d_wide d_ready d_over d_under] sequencer
+Abridge_out [d_integrate d_clear d_wide] [integrate_drive clear_drive wide_drive] to_analog
+Rintegrate integrate_drive integrate_in 1k
+Rclear clear_drive clear_in 1k
+Rwide wide_drive wide_in 1k
+
+.control
+set num_threads=1
+save i(vsupply) {probes}
+tran 10n {stop}
+meas tran supply_current avg i(vsupply) from={t_edge0} to={t_frame_end}
+meas tran c1_max max {plate1}
+meas tran c2_max max {plate2}
+let power_uw = -supply_current * {supply} * 1e6
+let cap_swing_v = max(c1_max, c2_max)
+echo "power_uw = $&power_uw"
+echo "cap_swing_v = $&cap_swing_v"
+.endc
+.end

@@ -1,0 +1,39 @@
+"""Logic testbench in Icarus: builds the sequencer and its self-checking bench, prints the figures."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.spice_io import SimulationError, read_figures  # noqa: E402
+
+SOURCES = ["rtl/regfold_logic.sv", "tb/regfold_logic_tb.sv"]
+
+
+def main():
+    build = ROOT / "build" / "logic"
+    build.mkdir(parents=True, exist_ok=True)
+    program = build / "regfold_logic_tb"
+    try:
+        subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(ROOT / s) for s in SOURCES],
+                       check=True, timeout=120)
+        result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
+                                timeout=300, check=True)
+    except (OSError, subprocess.SubprocessError) as error:
+        raise SimulationError(f"logic bench did not run: {error}") from None
+    print(result.stdout)
+    if "$finish called" not in result.stdout + result.stderr:
+        raise SimulationError("logic bench ended without $finish")
+    figures = read_figures(result.stdout, ["failures", "reset_unknown_outputs"])
+    print(f"failures = {figures['failures']:g}")
+    print(f"reset_unknown_outputs = {figures['reset_unknown_outputs']:g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,133 @@
+"""Behavioural model of the regfold channel: fold count, residue and noise."""
+
+import math
+from dataclasses import dataclass
+
+BOLTZMANN = 1.380649e-23
+
+CLOCK_PERIOD = 1.0 / 256e3
+INTEGRATE_CYCLES = 256
+SETTLE_CYCLES = 4
+RESIDUE_SAMPLES = 64
+RAMP_HIGH = 0.5
+CODE_OFFSET = 256
+CODE_MAX = 4095
+FOLD_MAX = 127
+RAW_MAX = 8191
+
+
+@dataclass
+class Channel:
+    """Block parameters at one corner, all in SI units."""
+
+    current: float          # integrator current into X
+    c_total: float          # X, active capacitor and sense node together
+    c_carry: float          # part of c_total on X, carried into the empty capacitor
+    v_trip: float           # static rising trip of the comparator with VRAMP at the threshold
+    delay: float            # threshold crossing to swap at this current
+    leakage: float = 0.0    # current lost from the integrating node
+    hold_step: float = 0.0  # capacitor step as its integrate switch opens
+    residue_offset: float = 0.0   # comparator trip minus VRAMP during the residue
+    residue_delay: float = 0.0    # comparator delay on the residue ramp
+    window: float = INTEGRATE_CYCLES * CLOCK_PERIOD
+
+    @property
+    def c_fold(self):
+        return self.c_total - self.c_carry
+
+
+@dataclass
+class Result:
+    folds: int
+    residue: float
+    fine: int
+    raw: int
+    code: int
+    over: bool
+    under: bool
+
+
+def integrate_window(channel):
+    """Folds swapped inside the window and the active capacitor voltage when it ends.
+
+    The first fold starts from an empty node. At every swap the full capacitor takes
+    c_fold * v_peak away, and X carries c_carry * v_peak into the empty one.
+    """
+    net = channel.current - channel.leakage
+    if net <= 0.0:
+        return 0, 0.0
+    slope = net / channel.c_total
+    v_peak = channel.v_trip + slope * channel.delay
+    v_start = channel.c_carry * v_peak / channel.c_total
+
+    first_swap = channel.v_trip / slope + channel.delay
+    if first_swap >= channel.window:
+        return 0, slope * channel.window
+
+    period = (channel.v_trip - v_start) / slope + channel.delay
+    folds = 1 + int(math.floor((channel.window - first_swap) / period))
+    last_swap = first_swap + (folds - 1) * period
+    if last_swap >= channel.window:
+        folds -= 1
+        last_swap -= period
+    return folds, v_start + slope * (channel.window - last_swap)
+
+
+def residue_count(channel, residue):
+    """Samples of the falling ramp during which the comparator is high."""
+    ramp_slope = RAMP_HIGH / (RESIDUE_SAMPLES * CLOCK_PERIOD)
+    c_hold = channel.c_fold
+    fine = 0
+    for sample in range(RESIDUE_SAMPLES):
+        held_for = (SETTLE_CYCLES + sample) * CLOCK_PERIOD
+        voltage = residue + channel.hold_step - channel.leakage * held_for / c_hold
+        ramp = RAMP_HIGH * (1.0 - sample / RESIDUE_SAMPLES)
+        if voltage - channel.residue_offset > ramp + ramp_slope * channel.residue_delay:
+            fine += 1
+    return fine
+
+
+def convert(channel):
+    folds, residue = integrate_window(channel)
+    fine = residue_count(channel, residue)
+    counted = min(folds, FOLD_MAX)
+    total = 64 * counted + fine
+    raw = min(total, RAW_MAX)
+    over = folds > FOLD_MAX or total > CODE_OFFSET + CODE_MAX
+    under = not over and total < CODE_OFFSET
+    code = CODE_MAX if over else (0 if under else total - CODE_OFFSET)
+    return Result(folds, residue, fine, raw, code, over, under)
+
+
+def window_weight(frequency, window):
+    """Power gain of averaging over the window: |sin(pi f T) / (pi f T)|^2."""
+    x = math.pi * frequency * window
+    return 1.0 if x == 0.0 else (math.sin(x) / x) ** 2
+
+
+def windowed_noise(frequencies, density, window=INTEGRATE_CYCLES * CLOCK_PERIOD, start=1.0):
+    """RMS of an input-referred one-sided density (V^2/Hz) seen through the window, from start on.
+
+    Trapezoidal sum on the given points, which must rise in frequency.
+    """
+    points = [(f, s * window_weight(f, window)) for f, s in zip(frequencies, density) if f >= start]
+    if len(points) < 2:
+        raise ValueError("the noise spectrum has fewer than two points above the start frequency")
+    total = 0.0
+    for (f0, s0), (f1, s1) in zip(points, points[1:]):
+        if f1 <= f0:
+            raise ValueError("noise frequencies must rise")
+        total += 0.5 * (s0 + s1) * (f1 - f0)
+    return math.sqrt(total)
+
+
+def reset_noise(capacitance, temperature, resets, transconductance, window):
+    """Input-referred kTC noise of the capacitor resets in one conversion."""
+    charge = math.sqrt(BOLTZMANN * temperature * capacitance) * math.sqrt(resets)
+    return charge / (transconductance * window)
+
+
+def comparator_noise(input_noise, folds, capacitance, transconductance, window):
+    """Input-referred effect of comparator noise on every fold decision and on the residue."""
+    charge = input_noise * capacitance * math.sqrt(folds + 1)
+    return charge / (transconductance * window)

@@ -1,0 +1,33 @@
+`timescale 1ns / 1ps
+
+// d_cosim takes one input and one output vector, most significant bit first
+module regfold_cosim (
+    input  wire [6:0] inputs,
+    output wire [5:0] outputs
+);
+
+  wire        clk          = inputs[6];
+  wire        rst_n        = inputs[5];
+  wire [2:0]  folds        = inputs[4:2];
+  wire        comp         = inputs[1];
+  wire        wide_request = inputs[0];
+
+  wire [11:0] code;
+  wire [12:0] raw;
+  wire        ready, over, under, wide, integrate, clear;
+
+  regfold_logic logic_block (
+      .clk(clk), .rst_n(rst_n), .folds(folds), .comp(comp), .wide_request(wide_request),
+      .code(code), .raw(raw), .ready(ready), .over(over), .under(under),
+      .wide(wide), .integrate(integrate), .clear(clear)
+  );
+
+  assign outputs = {integrate, clear, wide, ready, over, under};
+
+  // the conversion bench reads each result from the simulator log
+  always @(posedge clk)
+    if (ready)
+      $display("regfold result time_ns=%0t raw=%0d code=%0d over=%0d under=%0d folds=%0d fine=%0d",
+               $time, raw, code, over, under, logic_block.fold_count, logic_block.fine);
+
+endmodule
