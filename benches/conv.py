@@ -17,8 +17,8 @@ PERIOD = model.CLOCK_PERIOD
 FIRST_EDGE = 1e-6
 RESULT = re.compile(r"regfold result .*raw=(\d+) code=(\d+) over=(\d) under=(\d) folds=(\d+) fine=(\d+)")
 
-PLATE1 = "v(xchannel.xcore.xintegrator.top1)"
-PLATE2 = "v(xchannel.xcore.xintegrator.top2)"
+PLATE1 = "v(xchannel.xcore.xintegrator.plate1)"
+PLATE2 = "v(xchannel.xcore.xintegrator.plate2)"
 
 
 def edge(cycle):
@@ -40,7 +40,7 @@ def build_logic(folder):
 def simulate_frame(folder, supply, vin=0.0, wide=0):
     logic = build_logic(folder)
     log = run_deck(DECKS / "conv_frame.sp", "frame", {
-        "vin": vin, "wide": wide, "logic": logic, "stop": edge(331) + 1e-6,
+        "vin": vin, "wide": wide, "logic": logic, "stop": edge(340) + 1e-6,
         "t_edge0": edge(0), "t_frame_end": edge(340), "supply": supply,
         "plate1": PLATE1, "plate2": PLATE2, "probes": f"{PLATE1} {PLATE2}",
     })
@@ -52,34 +52,44 @@ def simulate_frame(folder, supply, vin=0.0, wide=0):
     return dict(raw=raw, code=code, over=over, under=under, folds=folds, fine=fine, **figures)
 
 
-def channel_parameters():
+def channel_parameters(supply):
     """Block runs at this corner that give the model its parameters."""
     current = read_figures(run_deck(DECKS / "conv_current.sp", "current", {"vin": 0.0}),
                            ["current_na"])["current_na"] * 1e-9
-    fold = read_figures(run_deck(DECKS / "conv_fold.sp", "fold", {"current": current}), [
-        "cap_total_pf", "cap_carry_ff", "vtrip", "vpeak", "leak_pa", "hold_step_mv",
-        "residue_offset_mv", "residue_delay_ns"])
+    if current <= 0:
+        raise SimulationError(f"the integrator current at 0 V is not positive: {current}")
+
+    # three and a half folds, then a hold
+    stop = 6e-6 + 3.5 * 4e-12 * 0.5 / current
+    timing = {"current": current, "half": supply / 2, "t_stop": stop, "t_hold1": stop + 10e-6,
+              "t_hold2": stop + 60e-6, "t_end": stop + 70e-6}
+    fold = read_figures(run_deck(DECKS / "conv_fold.sp", "fold", timing), [
+        "cap_total_pf", "cap_carry_ff", "vpeak", "injected_na", "leak_pa", "hold_step_mv"])
+    fold.update(read_figures(run_deck(DECKS / "conv_trip.sp", "trip", {"half": supply / 2}),
+                             ["vtrip", "residue_offset_mv"]))
     vpeak = fold["vpeak"]
+    overshoot = vpeak - fold["vtrip"]
+    if overshoot < -1e-3:
+        raise SimulationError(f"the fold peak {vpeak} V lies below the static trip {fold['vtrip']} V")
     c_total = fold["cap_total_pf"] * 1e-12
-    slope = current / c_total
+    slope = fold["injected_na"] * 1e-9 / c_total
     return model.Channel(
         current=current,
         c_total=c_total,
         c_carry=fold["cap_carry_ff"] * 1e-15,
         v_trip=fold["vtrip"],
-        delay=max(vpeak - fold["vtrip"], 0.0) / slope,
+        delay=max(overshoot, 0.0) / slope,
         leakage=fold["leak_pa"] * 1e-12,
         hold_step=fold["hold_step_mv"] * 1e-3,
         residue_offset=fold["residue_offset_mv"] * 1e-3,
-        residue_delay=fold["residue_delay_ns"] * 1e-9,
     )
 
 
 def main():
     _, _, folder = signoff_environment()
     supply = float(os.environ["SIGNOFF_VDD"])
+    channel = channel_parameters(supply)
     frame = simulate_frame(folder, supply)
-    channel = channel_parameters()
     predicted = model.convert(channel)
 
     print(f"channel_raw = {frame['raw']}")

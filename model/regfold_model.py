@@ -27,8 +27,7 @@ class Channel:
     delay: float            # threshold crossing to swap at this current
     leakage: float = 0.0    # current lost from the integrating node
     hold_step: float = 0.0  # capacitor step as its integrate switch opens
-    residue_offset: float = 0.0   # comparator trip minus VRAMP during the residue
-    residue_delay: float = 0.0    # comparator delay on the residue ramp
+    residue_offset: float = 0.0   # held residue minus VRAMP when the comparator rises on the ramp
     window: float = INTEGRATE_CYCLES * CLOCK_PERIOD
 
     @property
@@ -75,14 +74,13 @@ def integrate_window(channel):
 
 def residue_count(channel, residue):
     """Samples of the falling ramp during which the comparator is high."""
-    ramp_slope = RAMP_HIGH / (RESIDUE_SAMPLES * CLOCK_PERIOD)
     c_hold = channel.c_fold
     fine = 0
     for sample in range(RESIDUE_SAMPLES):
         held_for = (SETTLE_CYCLES + sample) * CLOCK_PERIOD
         voltage = residue + channel.hold_step - channel.leakage * held_for / c_hold
         ramp = RAMP_HIGH * (1.0 - sample / RESIDUE_SAMPLES)
-        if voltage - channel.residue_offset > ramp + ramp_slope * channel.residue_delay:
+        if voltage - channel.residue_offset > ramp:
             fine += 1
     return fine
 

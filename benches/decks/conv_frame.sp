@@ -1,4 +1,6 @@
 regfold whole channel, one conversion frame
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/regfold.spice
 .param vin = {vin}
 .param wide = {wide}
 .param period = 3.90625u
@@ -51,10 +53,10 @@ Rwide wide_drive wide_in 1k
 .control
 set num_threads=1
 save i(vsupply) {probes}
-tran 10n {stop}
+tran 200n {stop}
 meas tran supply_current avg i(vsupply) from={t_edge0} to={t_frame_end}
-meas tran c1_max max {plate1}
-meas tran c2_max max {plate2}
+meas tran c1_max max {plate1} from={t_edge0} to={t_frame_end}
+meas tran c2_max max {plate2} from={t_edge0} to={t_frame_end}
 let power_uw = -supply_current * {supply} * 1e6
 let cap_swing_v = max(c1_max, c2_max)
 echo "power_uw = $&power_uw"

@@ -1,0 +1,66 @@
+bdi loop stability with the gm stage attached
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 1u
+Vwide wide_source 0 0
+Rwide wide_source wide 1k
+Xbias vdd 0 ibias wide vbn vbp vbota vbcmp vref bias
+
+* input set for the injected current iin, Gm 4 uS and I0 72 nA
+.param vdiff = {(iin - 72n) / 4u}
+Vinp inp_source 0 {vdd/2 + vcm_offset + vdiff/2}
+Rinp inp_source inp 1k
+Vinn inn_source 0 {vdd/2 + vcm_offset - vdiff/2}
+Rinn inn_source inn 1k
+Xgm vdd 0 inp inn wide vbn vbp outa outb gm_stage
+
+* injection into the integrator stand-in, 4 pF held near 0.25 V
+Xinja vdd 0 outa x vref vbota bdi
+Xcap x 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+Rhold x hold 1meg
+Vhold hold 0 {0.25 - iin * 1meg}
+Xinjb vdd 0 outb 0 vref vbota bdi
+
+* loop break across the gate link of the x side injection
+* the floating source across the link equals a series voltage source of its value times the link resistance
+Ifloat xinja.ota xinja.gate dc 0 ac 0
+Ishunt 0 xinja.ota dc 0 ac 0
+
+.control
+set num_threads=1
+save v(xinja.ota) v(xinja.gate) v(outa) v(vref) v(x) @m.xinja.xinject.msky130_fd_pr__pfet_01v8_lvt[id] @m.xinjb.xinject.msky130_fd_pr__pfet_01v8_lvt[id] @m.xinja.xinject.msky130_fd_pr__pfet_01v8_lvt[gm]
+
+* link resistance from a dc current around the link, which leaves the loop undisturbed
+alter ifloat dc=1u
+op
+let rlink = (v(xinja.gate) - v(xinja.ota)) / 1u
+echo "rlink = $&rlink"
+print v(outa) v(vref) v(xinja.gate) v(x) @m.xinja.xinject.msky130_fd_pr__pfet_01v8_lvt[id] @m.xinjb.xinject.msky130_fd_pr__pfet_01v8_lvt[id] @m.xinja.xinject.msky130_fd_pr__pfet_01v8_lvt[gm]
+alter ifloat dc=0
+set link = "$&rlink"
+
+* tian injections, voltage then current
+let scale = 1 / rlink
+alter ifloat acmag=$&scale
+ac dec 20 10 1g
+let vu = v(xinja.ota)
+let iu = -((v(xinja.ota) - v(xinja.gate)) / $link + 1 / $link)
+alter ifloat acmag=0
+alter ishunt acmag=1
+ac dec 20 10 1g
+let vv = v(xinja.ota)
+let iv = -(v(xinja.ota) - v(xinja.gate)) / $link
+let d = 2 * (ac1.iu * vv - ac1.vu * iv) - ac1.vu - iv
+let loop = -1 / (1 - 1 / d)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
+let pm_deg = 180 + phase_at_ugf
+let dc_gain_db = loop_db[0]
+echo "dc_loop_gain_db = $&dc_gain_db"
+echo "ugf_hz = $&ugf_hz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

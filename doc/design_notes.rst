@@ -1,0 +1,131 @@
+Design notes
+============
+
+Each entry is a design failure met while building the channel, with its cause and the fix. Figures name
+the run that made them.
+
+Logic
+-----
+
+Two-bit fold count aliases in overload
+   With the plan's 2-bit Gray count, the logic testbench's short overload (12 cycles at I0 plus two
+   tail currents of 0.8 uA inside a mid-scale frame) read raw 3892 and code 3636 with OVER low, against
+   an expected raw of 4660. Four folds in one clock read as none. The cause is the overload current,
+   which is two tail currents and not one. The core and the logic now use a 3-bit Gray count, which
+   reads up to seven folds a clock, and the same case reads raw 4660 with OVER. Run: the testbench in
+   ``tb/regfold_logic_tb.sv`` with the count cut to two bits in a scratch copy, then as committed.
+
+Gm stage and bias
+-----------------
+
+Wide-range P tail high at ff
+   An LVT PMOS with its gate pulled to VDD still leaked about 9 nA at ff and 125 C, so the switched-off
+   P tail column left the wide-range tail 5% high. The switched column is now cut at its supply end by a
+   standard-threshold PMOS.
+
+Switch noise on the tail gates
+   A transmission gate between VBP and the switched P column's gates added 9% of the white noise with
+   its own thermal noise. The gate path was removed, and the column gates sit on VBP directly.
+
+VREF stack moved the wrong way
+   A longer diode stack raised VREF instead of lowering it, because the current per square rose. VREF
+   now comes from one long NMOS diode biased near its zero temperature coefficient, with poly in series,
+   so the resistor corners push it up at ss and down at ff.
+
+P degeneration switch too resistive
+   The PMOS degeneration switch reached about 3 kOhm at one corner, 0.8% of a unit, against 0.1%,
+   because of body effect at the P string's voltage. The switches are now transmission gates (PMOS
+   w = 200 um with NMOS w = 20 um).
+
+Noise contributions missing from the breakdown
+   ngspice gives per-device noise vectors only with ``pts_per_summary``, names the resistor terms
+   ``onoise_r.*``, and a ``save`` line empties the noise plot. The noise deck has no save line, and the
+   breakdown reads the resistor terms too.
+
+Control-language values across analyses
+   ``alter`` does not take a brace expression such as ``{vdd}``, and vectors of one DC plot are not
+   visible after the next analysis. Values are read from vectors and carried across analyses with
+   ``set``.
+
+Comparator
+----------
+
+Hysteresis lost in the latch
+   A latch with a 4% width ratio showed no hysteresis, because at L = 0.5 um the channel-length
+   modulation of the cross-coupled device cancelled the ratio. The ratio was raised to 1.43 at
+   L = 0.15 um and checked with a slow-ramp transient.
+
+DC sweeps read the wrong trip
+   DC sweeps reported the falling trip as the rising one and lost the hysteresis, because gmin stepping
+   reset the latch at each step. Trip and hysteresis are taken from 0.1 mV/us transient ramps.
+
+First comparator too slow
+   The first comparator took 85 ns from the trip, because the standard-threshold PMOS latch nodes swung
+   0.9 V and one mirror gain stage was too weak. A second boosted preamp stage, an NMOS latch at minimum
+   length and LVT PMOS brought it to 16.7 ns at tt (comparator bench).
+
+Edge counting slipped without hysteresis
+   The comparator bench counted OUT edges, and at ff, where the first cut has no hysteresis, the count
+   slipped. Every measurement now has its own time window.
+
+Injection
+---------
+
+Breaking the loop without an ideal element
+   A series source at the injection gate would put an ideal element inside the cell. The OTA output
+   reaches the gate through a short poly link, and the testbench injects a floating AC current across it
+   (equal to a series source of one volt) and a shunt current for the second injection of Tian's method.
+   The link resistance is measured in the same run with a DC current around the link. The method gave
+   the known answer on a loop in a scratch deck.
+
+Range ratio drifted at ff
+   The first Gm stage switched ranges by dividing the tail currents by four. The pairs then ran at a
+   quarter of the current density in the wide range, so their gm followed the inversion level, and at
+   ff, 125 C the P pair lost its drain room at VREF. The ratio moved by 4.2% (gm bench, scratch copy).
+   Three further attempts with drain switches, wider pairs and lower VREF at ff gave 7.5%, 0.34% with
+   a starved slow corner, and 0.28% with 300 fF on OUTA. Each pair is now four units, and the wide
+   range switches three of them off at their sources, so the remaining unit runs at the narrow range's
+   current density and its gm scales exactly with the tail current. The ratio moves by 0.26% (gm bench
+   at tt, ss and ff).
+
+Mid-rail drain switches did not conduct
+   PMOS switches in the drains at about 0.9 V with their body at VDD had no overdrive, so the switched
+   N units carried no current. The units are switched at their sources, near the rails.
+
+P tail room at the slow corner
+   Constant-density switching removed the 36 mV lower Vsg of the wide range, so the P tail at ss lost
+   its room and the wide end-point error reached 13.7 LSB. The P pair's well is biased from VW, one LVT
+   threshold below VDD. It is slightly forward biased at ss, -40 C (0.27 V), which lowers the threshold,
+   and reverse biased at the hot corners, which keeps the pair out of triode. This departs from the
+   plan's bulk tied to source for the P pair.
+
+OUTA capacitance from a wide P pair
+   Widening the P pair for headroom raised OUTA to 100 to 750 fF, because the channel joins the drain in
+   triode at ff. The pair stays at 100 um, with two fingers sharing each drain.
+
+Finger count moved currents in the hsa mode
+   signoff runs ngspice in the hsa compatibility mode, in which nf on the tail columns and references
+   moved the currents by about 0.5% (X current -4 nA), against 1 nA in plain mode. Ratio-critical devices
+   have no nf, and scratch decks carry ``set ngbehavior=hsa``.
+
+Tail current against the reference drain voltage
+   The P tail current at the corners is set by its output resistance against the reference diode's drain
+   voltage, not by triode. The tails and references are two-high stacks with 80 mV of degeneration, and
+   I0 is scaled so that X carries 72 nA at tt. The residue of the error is -8.6% at ss and +9.9% at ff,
+   within the trim range.
+
+Comparator hysteresis across corners
+   Hysteresis from a latch width ratio swung from 7.4 mV at ss to none at ff, because the ratio on
+   minimum-length devices moves with channel-length modulation and the input-referred value divides by
+   the preamp gain. A steered copy of about 19 nA from VBCMP into the first-stage loads now sets it,
+   1.3 to 2.1 mV over the corners (comparator bench).
+
+Comparator offset from the output mirror
+   The diode and the pull device of the output mirror sat at different drain voltages with short
+   channels, which gave +1.5 mV of systematic offset. Matched, longer devices brought it to about
+   0.25 mV.
+
+Comparator idle current
+   The output mirror conducted while OUT was low, which is most of the time. The mirror side was swapped
+   and a second inverter added, so the static current flows only with OUT high. The idle current fell
+   from 10.5 to 5.9 uA at tt.
