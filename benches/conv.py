@@ -42,7 +42,8 @@ def simulate_frame(folder, supply, vin=0.0, wide=0):
     log = run_deck(DECKS / "conv_frame.sp", "frame", {
         "vin": vin, "wide": wide, "logic": logic, "stop": edge(340) + 1e-6,
         "t_edge0": edge(0), "t_frame_end": edge(340), "supply": supply,
-        "plate1": PLATE1, "plate2": PLATE2, "probes": f"{PLATE1} {PLATE2}",
+        "plate1": PLATE1, "plate2": PLATE2,
+        "probes": f"{PLATE1} {PLATE2} v(folds2) v(folds1) v(folds0) v(comp) v(integrate_in)",
     })
     results = RESULT.findall(log)
     if len(results) != 1:

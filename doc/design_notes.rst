@@ -129,3 +129,52 @@ Comparator idle current
    The output mirror conducted while OUT was low, which is most of the time. The mirror side was swapped
    and a second inverter added, so the static current flows only with OUT high. The idle current fell
    from 10.5 to 5.9 uA at tt.
+
+Integrator and core
+-------------------
+
+Delay cell refused at the cold corner
+   ``sky130_fd_sc_hd__dlygate4sd3_1`` stopped ngspice with a fatal model check at ss, -40 C, because its
+   pfet_01v8_hvt size bin has negative Dsub and Pclm there. The swap delays are long-channel inverters
+   into MOS capacitor loads, followed by kit inverters, about 2.5 ns a stage at tt.
+
+First count after reset lost at the cold corner
+   At ss, -40 C the first clock edge after reset did not toggle a ``dfrtp_1``, because charge sharing on
+   the 1.3 ns edge from ``and2_1`` flipped a node of its master latch, and the plate ran away to 1.4 V.
+   A ``clkbuf_4`` drives the counter clocks, and the same case counts.
+
+Charge injection read as negative loss
+   Reading Vpeak at the opening edge of the integrate switch included that switch's own charge
+   injection of about -1 mV, which made the loss -0.12%. Vpeak is the plate maximum in a window that
+   ends just after the opening edge.
+
+SENSE is not fully emptied by the reset switch
+   SENSE dumps into the new 4 pF plate first (a 4.5 mV bump), and the plate drains through its reset
+   switch with a 90 ns time constant, so little of it leaves in the 8 ns window before the reset opens.
+   The new capacitor starts at 5.3 mV at tt and 9.2 mV at ff (fold bench), against 2 mV in the plan. A
+   lower-resistance reset switch would cost about 8 pA of leakage, and a longer gap lets X drop by up to
+   0.36 V. The start voltage is in the model through the carried capacitance, which the conversion bench
+   measures.
+
+Leakage at 125 C
+   An all-NMOS switch set would leak about 64 pA at ff, 125 C, about 8 pA per 0.42 um junction plus
+   channel leakage. The PMOS halves of the transmission gates return about 9 pA each, and the hold bench
+   reads 41.5 pA at ff, under the 50 pA budget.
+
+Trip ramp too fast for 8 nA
+   A 0.15 mV/us ramp read a trip about 45 uV above the one the core's comparator shows on the 8 nA ramp,
+   so the 8 nA crossing was never found. The static trip uses a 13 uV/us ramp.
+
+Simulation
+----------
+
+Fold decisions stepped over
+   With time steps of 50 ns to 1 us, ngspice stepped over the comparator's decision at some folds. The
+   count then went 001 to 000 instead of 011, or one fold gave six counts, and the 136 nA delay at ss
+   read 4.4 ns in one run and 15 ns in another that differed only in its stop time. Gear integration,
+   reltol 1e-4 and trtol 1 did not make it robust. The benches that simulate folds now carry a timestep
+   guard (``benches/step_probe.spice``): a digital oscillator that reads the comparator input against the
+   ramp without loading it, and whose edges are breakpoints every 50 ns from 30 mV below the threshold
+   and every 5 ns from 2.5 mV below to 5 mV above. Runs with steps of 100 ns to 200 ns then agree within
+   0.01 mV in Vpeak, and 13 folds of the whole channel give a valid Gray sequence. A narrower window with
+   10 ns breakpoints still lost a count.

@@ -24,6 +24,12 @@ module regfold_cosim (
 
   assign outputs = {integrate, clear, wide, ready, over, under};
 
+  // more than one fold a clock is never expected at mid scale, so the bench log shows it
+  always @(posedge clk)
+    if (logic_block.counting_folds && logic_block.folds_step > 1)
+      $display("regfold fold step time_ns=%0t cycle=%0d step=%0d folds=%b",
+               $time, logic_block.cycle, logic_block.folds_step, logic_block.folds_sync);
+
   // the conversion bench reads each result from the simulator log
   always @(posedge clk)
     if (ready)

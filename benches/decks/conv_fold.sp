@@ -1,5 +1,6 @@
 regfold fold and hold of the core at the conversion current
 .include $ROOT/spice/core.spice
+.include $ROOT/benches/step_probe.spice
 .param current = {current}
 .param clear_end = 5u
 .param start = 6u
@@ -34,6 +35,10 @@ Cload2 folds2 0 5f
 Cload1 folds1 0 5f
 Cload0 folds0 0 5f
 Cloadc comp 0 5f
+Xprobe xcore.sense vramp step_probe
+Xprobe_comp comp step_probe_high
+Xprobe_fold xcore.xintegrator.fold step_probe_high
+Xprobe_lockout xcore.xintegrator.fold_late step_probe_high
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 regfold whole channel, one conversion frame
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/regfold.spice
+.include $ROOT/benches/step_probe.spice
 .param vin = {vin}
 .param wide = {wide}
 .param period = 3.90625u
@@ -38,6 +39,10 @@ Cload2 folds2 0 5f
 Cload1 folds1 0 5f
 Cload0 folds0 0 5f
 Cloadc comp 0 5f
+Xprobe xchannel.xcore.sense vramp step_probe
+Xprobe_comp comp step_probe_high
+Xprobe_fold xchannel.xcore.xintegrator.fold step_probe_high
+Xprobe_lockout xchannel.xcore.xintegrator.fold_late step_probe_high
 
 * logic in Icarus through bridges with set delays
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-10 fall_delay=1e-10
@@ -53,7 +58,8 @@ Rwide wide_drive wide_in 1k
 .control
 set num_threads=1
 save i(vsupply) {probes}
-tran 200n {stop}
+tran 100n {stop}
+wrdata frame_wave.txt {probes}
 meas tran supply_current avg i(vsupply) from={t_edge0} to={t_frame_end}
 meas tran c1_max max {plate1} from={t_edge0} to={t_frame_end}
 meas tran c2_max max {plate2} from={t_edge0} to={t_frame_end}
