@@ -5,7 +5,8 @@ regfold fold loss of the core behind bdi at 8 nA and 136 nA
 .csparam half = {half}
 .param clear_end = 2u
 .param high_end = 70u
-.options reltol=1e-4
+* trapezoidal ringing flipped counter flops at some folds, gear does not
+.options method=gear reltol=1e-4
 
 Vsupply vdd 0 {vdd}
 
@@ -56,9 +57,6 @@ Cfolds1_low folds1_low 0 5f
 Cfolds0_low folds0_low 0 5f
 Ccomp_low comp_low 0 5f
 Xprobe_low xcore_low.sense vramp_low step_probe
-Xprobe_comp_low comp_low step_probe_high
-Xprobe_fold_low xcore_low.xintegrator.fold step_probe_high
-Xprobe_lockout_low xcore_low.xintegrator.fold_late step_probe_high
 
 * channel at 136 nA
 Xbdi_high vdd 0 in_high x_high vref vbota bdi
@@ -68,9 +66,6 @@ Cfolds1_high folds1_high 0 5f
 Cfolds0_high folds0_high 0 5f
 Ccomp_high comp_high 0 5f
 Xprobe_high xcore_high.sense vramp_high step_probe
-Xprobe_comp_high comp_high step_probe_high
-Xprobe_fold_high xcore_high.xintegrator.fold step_probe_high
-Xprobe_lockout_high xcore_high.xintegrator.fold_late step_probe_high
 
 * static trip, comparators against the same threshold on ramps of 0.16 mV/us and 13 uV/us
 Vtrip_fast trip_fast_src 0 pwl(0 0.496 {high_end} 0.5072)

@@ -12,12 +12,3 @@ Abridge [tick] [tick_node] step_bridge
 Rdummy tick_node 0 1meg
 .ends step_probe
 
-* the same guard while a logic node of the swap is high, so the counter and the switch
-* sequence after a fold are stepped every 5 ns until the lockout ends
-.subckt step_probe_high node
-.model high_clock d_osc cntl_array=[-1 0.3 0.31 3] freq_array=[1e4 1e4 1e8 1e8]
-Aclock %v(node) tick high_clock
-.model high_bridge dac_bridge out_low=0 out_high=1 t_rise=1e-10 t_fall=1e-10
-Abridge [tick] [tick_node] high_bridge
-Rdummy tick_node 0 1meg
-.ends step_probe_high

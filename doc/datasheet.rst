@@ -95,7 +95,60 @@ current stops folding and reads code 0 with UNDER.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures are on the schematic with estimated wire loads, from the named benches at each corner (tt: 1.8 V,
+27 C; ss: 1.62 V, -40 C, common mode +50 mV; ff: 1.98 V, 125 C, common mode -50 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Gm, narrow range
+     - 3.99 uS
+     - 3.77 uS
+     - 4.09 uS
+     - gm
+   * - Range gain ratio
+     - 3.9996
+     - 4.0006
+     - 3.9894
+     - gm
+   * - Integrator current at 0 V
+     - 72.1 nA
+     - 65.8 nA
+     - 79.2 nA
+     - conv
+   * - Raw result at 0 V
+     - 2295
+     - 1866
+     - 2848
+     - conv
+   * - Charge lost per fold at 136 nA
+     - 0.110%
+     - 0.147%
+     - 0.134%
+     - fold
+   * - Power over a frame
+     - 25.9 uW
+     - 18.6 uW
+     - 32.2 uW
+     - conv
+   * - Input-referred noise, narrow range (estimate)
+     - 4.74 uVrms
+     - 4.69 uVrms
+     - 5.18 uVrms
+     - model
+   * - Input offset sigma before trim (30 samples)
+     - 0.83 mV
+     -
+     -
+     - offset
+
+The raw result at 0 V moves with I0 and the capacitor corners. The trim DAC and search that set it to mid
+scale are not built yet, and neither is the INL sweep.
 
 Noise is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise
 analysis. It is the ``.noise`` spectrum of the Gm stage with the injection cell, input-referred and

@@ -68,6 +68,26 @@ Edge counting slipped without hysteresis
    The comparator bench counted OUT edges, and at ff, where the first cut has no hysteresis, the count
    slipped. Every measurement now has its own time window.
 
+Hysteresis switch kickback stalled the ff edge
+   At ff the output edge stalled for about 12 ns, because the gate overlap of each hysteresis steering
+   switch kicked its first-stage node by about 1 mV against the new decision just as OUT began to move.
+   Shorted copies of the steering switches (Xneut_a, Xneut_b), driven from the opposite output, put
+   twice that overlap on the other node, so the net kick now helps the edge. They must stay exactly the
+   size of the steering switches. The 34 mV/us delay at ff fell from 25.5 to 13.9 ns (comparator bench).
+
+Comparator decision noise
+   The first comparator's input-referred noise of 619 uV at tt, added at each of the 37 decisions of a
+   frame, gave 3.77 uVrms at the input and took the noise estimate to 5.45 uVrms (model bench). The
+   noise is set by the first stage's output nodes, so the input pair was widened from 10 um to 40 um,
+   whose drain and overlap capacitance narrows the first stage's noise bandwidth. The bench reads
+   433 uV at tt, 396 uV at ss and 494 uV at ff. A shorter pair (l = 0.5 um) meant to cut the input RC lost
+   gain and moved the trip by 1.2 mV through output conductance, so the pair stays at l = 1 um.
+
+Scratch runs differed from signoff's
+   Plain ngspice runs of a deck that signoff generated gave other figures (ff preamp gain 4.10 against
+   3.78), because signoff's start-up file sets the hsa compatibility mode, ``ng_nomodcheck`` and
+   ``norefvalue``. Scratch runs point ``SPICE_USERINIT_DIR`` at a folder with the same start-up file.
+
 Injection
 ---------
 
@@ -178,3 +198,23 @@ Fold decisions stepped over
    and every 5 ns from 2.5 mV below to 5 mV above. Runs with steps of 100 ns to 200 ns then agree within
    0.01 mV in Vpeak, and 13 folds of the whole channel give a valid Gray sequence. A narrower window with
    10 ns breakpoints still lost a count.
+
+A fold lockout flop made counting worse
+   COMP rang at some folds, so one fold clocked the Gray counter two or three times (logic bench log of
+   the conversion bench: steps of three folds in one clock at tt, and 78 folds counted for 44 at ff). A
+   flop set by COMP and cleared by its own delayed output was tried as a lockout. In simulation that
+   flop and the counter flops then changed state without a clock edge, and the conversion bench counted
+   45 folds for 35 at tt and missed a fold at ss (the capacitor reached 1.03 V). The lockout was removed,
+   and the ringing was cured at its cause in the comparator (the kickback note above).
+
+Trapezoidal ringing flipped counter flops
+   With the timestep guard in place, the whole channel still counted some folds two or three times at
+   tt, and a frame of the analog blocks alone, driven by bench sources in place of the logic, showed 45
+   Gray transitions for 35 folds, ten of them within 1 ns of another. At those instants a counter flop
+   changed state without a clock edge while COMP was still below 0.3 V, which points at ringing of the
+   trapezoidal rule on the flop's internal nodes. The same frame with gear integration gave 35
+   transitions, every one a single Gray step. With the logic and its bridges attached, gear alone still
+   let one fold at tt count three times (code error 126 LSB), and gear with ``reltol=1e-4`` gave -1 LSB
+   at tt, 0 at ss and -11 at ff (conversion bench). The benches that simulate folds use gear, and the
+   conversion decks also the tighter tolerance. The flop that changed state without a clock edge was
+   not traced further, so a change of the core or of the time steps can bring it back.

@@ -40,37 +40,10 @@ Xclear_inv CLEAR VSS VSS VDD VDD clear_n sky130_fd_sc_hd__inv_1
 Xintegrate_inv INTEGRATE VSS VSS VDD VDD integrate_n sky130_fd_sc_hd__inv_1
 Xrun integrate_n CLEAR VSS VSS VDD VDD run sky130_fd_sc_hd__nor2_1
 
-* fold pulse
-* COMP can ring while the swap disturbs SENSE, which counted one fold up to three times, so COMP
-* only sets a flop that its own delayed output clears, and the counter sees one edge a fold
+* fold counter
 * the flops need a sharp clock, because a slow edge let charge sharing flip a master latch at ss, -40 C
 Xclock COMP INTEGRATE VSS VSS VDD VDD gated_clock sky130_fd_sc_hd__and2_1
-Xclock_buf gated_clock VSS VSS VDD VDD fold_clock sky130_fd_sc_hd__clkbuf_4
-Xfold fold_clock VDD fold_reset_n VSS VSS VDD VDD fold sky130_fd_sc_hd__dfrtp_1
-Xfold_buf fold VSS VSS VDD VDD count_clock sky130_fd_sc_hd__clkbuf_4
-
-* pulse width and lockout, three stages of about 2.5 ns each way
-Xhold1n hold1 fold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xhold1p hold1 fold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhold1_loadn hold1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhold1_loadp hold1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhold1_out hold1 VSS VSS VDD VDD fold_a sky130_fd_sc_hd__inv_1
-
-Xhold2n hold2 fold_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xhold2p hold2 fold_a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhold2_loadn hold2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhold2_loadp hold2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhold2_out hold2 VSS VSS VDD VDD fold_b sky130_fd_sc_hd__inv_1
-
-Xhold3n hold3 fold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xhold3p hold3 fold_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhold3_loadn hold3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhold3_loadp hold3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhold3_out hold3 VSS VSS VDD VDD fold_late sky130_fd_sc_hd__inv_1
-
-Xfold_reset fold_late CLEAR VSS VSS VDD VDD fold_reset_n sky130_fd_sc_hd__nor2_1
-
-* fold counter
+Xclock_buf gated_clock VSS VSS VDD VDD count_clock sky130_fd_sc_hd__clkbuf_4
 Xgray0 count_clock next0 clear_n VSS VSS VDD VDD gray0 sky130_fd_sc_hd__dfrtp_1
 Xgray1 count_clock next1 clear_n VSS VSS VDD VDD gray1 sky130_fd_sc_hd__dfrtp_1
 Xgray2 count_clock next2 clear_n VSS VSS VDD VDD gray2 sky130_fd_sc_hd__dfrtp_1

@@ -36,9 +36,9 @@ Cload1 folds1 0 5f
 Cload0 folds0 0 5f
 Cloadc comp 0 5f
 Xprobe xcore.sense vramp step_probe
-Xprobe_comp comp step_probe_high
-Xprobe_fold xcore.xintegrator.fold step_probe_high
-Xprobe_lockout xcore.xintegrator.fold_late step_probe_high
+
+* trapezoidal ringing flipped counter flops at some folds, gear does not
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

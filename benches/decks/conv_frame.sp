@@ -40,20 +40,29 @@ Cload1 folds1 0 5f
 Cload0 folds0 0 5f
 Cloadc comp 0 5f
 Xprobe xchannel.xcore.sense vramp step_probe
-Xprobe_comp comp step_probe_high
-Xprobe_fold xchannel.xcore.xintegrator.fold step_probe_high
-Xprobe_lockout xchannel.xcore.xintegrator.fold_late step_probe_high
 
 * logic in Icarus through bridges with set delays
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-10 fall_delay=1e-10
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=2e-9 t_fall=2e-9
 .model sequencer d_cosim simulation="ivlng" sim_args=["{logic}"]
-Abridge_in [clock reset folds2 folds1 folds0 comp wide_request] [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide_request] to_logic
+* the logic's input wiring, which also keeps the bridges' threshold events off the core's own edges
+Rlogic2 folds2 logic_folds2 20k
+Rlogic1 folds1 logic_folds1 20k
+Rlogic0 folds0 logic_folds0 20k
+Rlogicc comp logic_comp 20k
+Clogic2 logic_folds2 0 50f
+Clogic1 logic_folds1 0 50f
+Clogic0 logic_folds0 0 50f
+Clogicc logic_comp 0 50f
+Abridge_in [clock reset logic_folds2 logic_folds1 logic_folds0 logic_comp wide_request] [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide_request] to_logic
 Alogic [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide_request] [d_integrate d_clear d_wide d_ready d_over d_under] sequencer
 Abridge_out [d_integrate d_clear d_wide] [integrate_drive clear_drive wide_drive] to_analog
 Rintegrate integrate_drive integrate_in 1k
 Rclear clear_drive clear_in 1k
 Rwide wide_drive wide_in 1k
+
+* trapezoidal ringing flipped counter flops at some folds, gear does not
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

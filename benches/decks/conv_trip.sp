@@ -7,7 +7,8 @@ Rbias_shunt vdd ibias_pin 1g
 Xbias vdd 0 ibias_pin 0 vbn vbp vbota vbcmp vref bias
 
 * fold threshold, sense side rising at 0.5 mV/us
-Vfold_p fold_p_src 0 pwl(0 0.494 2u 0.494 26u 0.506)
+* each comparator starts well away from its trip, so its latch has a defined state
+Vfold_p fold_p_src 0 pwl(0 0.45 1u 0.45 2u 0.494 26u 0.506)
 Rfold_p fold_p_src fold_p 20k
 Cfold_p fold_p 0 20f
 Vfold_m fold_m_src 0 0.5
@@ -19,10 +20,13 @@ Xfold_load fold_out vdd 0 0 vdd vdd fold_load sky130_fd_sc_hd__and2_1
 Vres_p res_p_src 0 0.25
 Rres_p res_p_src res_p 20k
 Cres_p res_p 0 20f
-Vres_m res_m_src 0 pwl(0 0.262 2u 0.262 14u 0.238)
+Vres_m res_m_src 0 pwl(0 0.35 1u 0.35 2u 0.262 14u 0.238)
 Rres_m res_m_src res_m 1k
 Xres vdd 0 res_p res_m vbcmp res_out comparator
 Xres_load res_out vdd 0 0 vdd vdd res_load sky130_fd_sc_hd__and2_1
+
+* trapezoidal ringing flipped counter flops at some folds, gear does not
+.options method=gear
 
 .control
 set num_threads=1

@@ -25,7 +25,31 @@ ROIC for silicon-diode uncooled infrared focal plane arrays*, Sections 2 and 3.
 
 ## Results
 
-RESULTS_TABLE
+Figures are on the schematic with estimated wire loads (no block is drawn yet). Each names the bench that
+made it with `signoff sim signoff/regfold.toml BENCH --corner C` on this design; limits are the
+specification's, and rows not met stand in `signoff/pending`.
+
+| figure | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|
+| mid-scale code, transistors minus model | -1 LSB | 0 LSB | -11 LSB (unmet) | +-3 LSB | conv |
+| raw result at 0 V (transistors) | 2295 | 1866 | 2848 | | conv |
+| power over a frame | 25.9 uW | 18.6 uW | 32.2 uW | 60 uW at tt | conv |
+| highest capacitor voltage | 0.500 V | 0.500 V | 0.500 V | 0.7 V at ss | conv |
+| charge lost per fold at 136 nA | 0.110% | 0.147% | 0.134% | 0.2% | fold |
+| range gain ratio | 3.9996 | 4.0006 | 3.9894 | drift 1.5% (0.26%) | gm |
+| input offset sigma, 30 samples | 0.83 mV | | | 2 mV | offset |
+| noise estimate, narrow range | 4.74 uVrms | 4.69 uVrms | 5.18 uVrms (unmet) | 5 uVrms | model |
+| injection loop phase margin, 8 nA / 136 nA | 74.6 to 87 degrees over the corners | | | 45 degrees | bdi |
+| logic testbench mismatches, unknown outputs after reset | 0, 0 | | | 0 | logic |
+
+The INL rows, the trim DAC and search, the drawn core and the logic's OpenROAD flow are not built yet.
+The conversion bench took 9 min 44 s at tt, 9 min 31 s at ss and 10 min 34 s at ff of CPU on this machine,
+one ngspice thread each (a record, against a budget of 10 minutes at the slowest corner).
+
+![one conversion frame at tt](doc/plots/frame.png)
+
+The plot is drawn by `doc/plots/plot_frame.py` from the waveform that the conversion bench at tt leaves
+in its run folder.
 
 ## Set-up
 
