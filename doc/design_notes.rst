@@ -214,7 +214,9 @@ Trapezoidal ringing flipped counter flops
    changed state without a clock edge while COMP was still below 0.3 V, which points at ringing of the
    trapezoidal rule on the flop's internal nodes. The same frame with gear integration gave 35
    transitions, every one a single Gray step. With the logic and its bridges attached, gear alone still
-   let one fold at tt count three times (code error 126 LSB), and gear with ``reltol=1e-4`` gave -1 LSB
-   at tt, 0 at ss and -11 at ff (conversion bench). The benches that simulate folds use gear, and the
+   let one fold at tt count three times (code error 126 LSB). With 20 kOhm and 50 fF between the core's
+   outputs and the logic's bridges, ff read -1 LSB and tt still 126 LSB, and gear with ``reltol=1e-4``
+   gave -1 LSB at tt, 0 at ss and -11 at ff (conversion bench). Whether the input network itself helps
+   was not separated from the change of time steps. The benches that simulate folds use gear, and the
    conversion decks also the tighter tolerance. The flop that changed state without a clock edge was
    not traced further, so a change of the core or of the time steps can bring it back.

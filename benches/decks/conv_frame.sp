@@ -45,7 +45,7 @@ Xprobe xchannel.xcore.sense vramp step_probe
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-10 fall_delay=1e-10
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=2e-9 t_fall=2e-9
 .model sequencer d_cosim simulation="ivlng" sim_args=["{logic}"]
-* the logic's input wiring, which also keeps the bridges' threshold events off the core's own edges
+* the logic's input wiring, 20 kOhm and 50 fF on each input
 Rlogic2 folds2 logic_folds2 20k
 Rlogic1 folds1 logic_folds1 20k
 Rlogic0 folds0 logic_folds0 20k

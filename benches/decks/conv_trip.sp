@@ -1,5 +1,4 @@
 regfold comparator trip at the threshold and on the residue ramp
-.include $ROOT/spice/core.spice
 
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias_pin 1u
@@ -25,7 +24,7 @@ Rres_m res_m_src res_m 1k
 Xres vdd 0 res_p res_m vbcmp res_out comparator
 Xres_load res_out vdd 0 0 vdd vdd res_load sky130_fd_sc_hd__and2_1
 
-* trapezoidal ringing flipped counter flops at some folds, gear does not
+* the same integration as the fold decks, so the trips compare with them
 .options method=gear
 
 .control
