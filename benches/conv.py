@@ -17,8 +17,8 @@ PERIOD = model.CLOCK_PERIOD
 FIRST_EDGE = 1e-6
 RESULT = re.compile(r"regfold result .*raw=(\d+) code=(\d+) over=(\d) under=(\d) folds=(\d+) fine=(\d+)")
 
-PLATE1 = "v(xchannel.xcore.xintegrator.plate1)"
-PLATE2 = "v(xchannel.xcore.xintegrator.plate2)"
+PLATE1 = "v(xchannel.xcore.plate1)"
+PLATE2 = "v(xchannel.xcore.plate2)"
 
 
 def edge(cycle):

@@ -79,10 +79,10 @@ Xtrip_slow_load trip_slow_out vdd 0 0 vdd vdd trip_slow_load sky130_fd_sc_hd__an
 
 .control
 set num_threads=1
-save v(xcore_low.xintegrator.plate1) v(xcore_low.xintegrator.plate2)
-save v(xcore_low.xintegrator.integrate1) v(xcore_low.xintegrator.integrate2)
-save v(xcore_high.xintegrator.plate1) v(xcore_high.xintegrator.plate2)
-save v(xcore_high.xintegrator.integrate1) v(xcore_high.xintegrator.integrate2)
+save v(xcore_low.plate1) v(xcore_low.plate2)
+save v(xcore_low.integrate1) v(xcore_low.integrate2)
+save v(xcore_high.plate1) v(xcore_high.plate2)
+save v(xcore_high.integrate1) v(xcore_high.integrate2)
 save v(trip_fast) v(trip_fast_out) v(trip_slow) v(trip_slow_out) i(vmeter_low) i(vmeter_high)
 
 * sentinels, so that a failed measurement cannot pass an old value
@@ -95,13 +95,13 @@ let t_close_high = -1
 tran 100n 66u
 
 meas tran vtrip_fast find v(trip_fast) when v(trip_fast_out)=$&half rise=1
-meas tran t_first_high when v(xcore_high.xintegrator.integrate1)=$&half fall=1
-meas tran t_open_high when v(xcore_high.xintegrator.integrate1)=$&half fall=2
-meas tran t_close_high when v(xcore_high.xintegrator.integrate2)=$&half rise=2
+meas tran t_first_high when v(xcore_high.integrate1)=$&half fall=1
+meas tran t_open_high when v(xcore_high.integrate1)=$&half fall=2
+meas tran t_close_high when v(xcore_high.integrate2)=$&half rise=2
 
 * the reset edge kicks the plate back over the threshold, so the crossing is sought only just before the opening
 let t_search = t_open_high - 1u
-meas tran t_cross_high when v(xcore_high.xintegrator.plate1)=$&vtrip_fast rise=1 td=$&t_search
+meas tran t_cross_high when v(xcore_high.plate1)=$&vtrip_fast rise=1 td=$&t_search
 if vtrip_fast < 0 or t_first_high < 0 or t_open_high < 0 or t_cross_high < 0 or t_close_high < 0
   echo "error: the static trip or the third fold at 136 nA was not found"
   quit 1
@@ -114,11 +114,11 @@ let t_early = t_close_high + 20n
 let t_late = t_close_high + 220n
 let t_ramp_a = t_close_high + 2u
 let t_ramp_b = t_close_high + 10u
-meas tran vpeak_136n max v(xcore_high.xintegrator.plate1) from=$&t_peak_a to=$&t_peak_b
-meas tran v_early find v(xcore_high.xintegrator.plate2) at=$&t_early
-meas tran v_late find v(xcore_high.xintegrator.plate2) at=$&t_late
-meas tran v_ramp_a find v(xcore_high.xintegrator.plate2) at=$&t_ramp_a
-meas tran v_ramp_b find v(xcore_high.xintegrator.plate2) at=$&t_ramp_b
+meas tran vpeak_136n max v(xcore_high.plate1) from=$&t_peak_a to=$&t_peak_b
+meas tran v_early find v(xcore_high.plate2) at=$&t_early
+meas tran v_late find v(xcore_high.plate2) at=$&t_late
+meas tran v_ramp_a find v(xcore_high.plate2) at=$&t_ramp_a
+meas tran v_ramp_b find v(xcore_high.plate2) at=$&t_ramp_b
 meas tran i_high avg i(vmeter_high) from=$&t_ramp_a to=$&t_ramp_b
 
 let delay_136n_ns = (t_open_high - t_cross_high) * 1e9
@@ -143,8 +143,8 @@ let vtrip = -1
 let t_first_low = -1
 let t_open_low = -1
 meas tran vtrip find v(trip_slow) when v(trip_slow_out)=$&half rise=1
-meas tran t_first_low when v(xcore_low.xintegrator.integrate1)=$&half fall=1
-meas tran t_open_low when v(xcore_low.xintegrator.integrate2)=$&half fall=1
+meas tran t_first_low when v(xcore_low.integrate1)=$&half fall=1
+meas tran t_open_low when v(xcore_low.integrate2)=$&half fall=1
 if vtrip < 0 or t_first_low < 0 or t_open_low < 0
   echo "error: the static trip or two folds at 8 nA were not found"
   quit 1
@@ -155,9 +155,9 @@ let t_peak_a = t_open_low - 2u
 let t_peak_b = t_open_low + 20n
 let t_slope_a = t_open_low - 100u
 let t_slope_b = t_open_low - 20u
-meas tran vpeak_8n max v(xcore_low.xintegrator.plate2) from=$&t_peak_a to=$&t_peak_b
-meas tran v_slope_a find v(xcore_low.xintegrator.plate2) at=$&t_slope_a
-meas tran v_slope_b find v(xcore_low.xintegrator.plate2) at=$&t_slope_b
+meas tran vpeak_8n max v(xcore_low.plate2) from=$&t_peak_a to=$&t_peak_b
+meas tran v_slope_a find v(xcore_low.plate2) at=$&t_slope_a
+meas tran v_slope_b find v(xcore_low.plate2) at=$&t_slope_b
 meas tran i_low avg i(vmeter_low) from=10u to=$&t_open_low
 let slope_low = (v_slope_b - v_slope_a) / (t_slope_b - t_slope_a)
 let delay_8n_ns = (vpeak_8n - vtrip) / slope_low * 1e9

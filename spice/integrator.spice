@@ -1,4 +1,4 @@
-.subckt integrator VDD VSS X SENSE COMP INTEGRATE CLEAR FOLDS2 FOLDS1 FOLDS0
+.subckt integrator VDD VSS X SENSE COMP INTEGRATE CLEAR FOLDS2 FOLDS1 FOLDS0 plate1 plate2 integrate1 integrate2
 
 * capacitor units, top plate on c0
 * 22.21 um square gives 1 pF with the 0.15 um edge allowance

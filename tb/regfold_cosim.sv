@@ -6,11 +6,13 @@ module regfold_cosim (
     output wire [5:0] outputs
 );
 
-  wire        clk          = inputs[6];
-  wire        rst_n        = inputs[5];
-  wire [2:0]  folds        = inputs[4:2];
-  wire        comp         = inputs[1];
-  wire        wide_request = inputs[0];
+  // adc_bridge passes x while its input lies inside the threshold band, and Icarus takes
+  // 0 to x and x to 1 as two edges, so every input is read as high only when it is a clean 1
+  wire        clk          = (inputs[6] === 1'b1);
+  wire        rst_n        = (inputs[5] === 1'b1);
+  wire [2:0]  folds        = {inputs[4] === 1'b1, inputs[3] === 1'b1, inputs[2] === 1'b1};
+  wire        comp         = (inputs[1] === 1'b1);
+  wire        wide_request = (inputs[0] === 1'b1);
 
   wire [11:0] code;
   wire [12:0] raw;
@@ -27,13 +29,13 @@ module regfold_cosim (
   // more than one fold a clock is never expected at mid scale, so the bench log shows it
   always @(posedge clk)
     if (logic_block.counting_folds && logic_block.folds_step > 1)
-      $display("regfold fold step time_ns=%0t cycle=%0d step=%0d folds=%b",
-               $time, logic_block.cycle, logic_block.folds_step, logic_block.folds_sync);
+      $display("regfold fold step time_ns=%0.3f cycle=%0d step=%0d folds=%b",
+               $realtime, logic_block.cycle, logic_block.folds_step, logic_block.folds_sync);
 
   // the conversion bench reads each result from the simulator log
   always @(posedge clk)
     if (ready)
-      $display("regfold result time_ns=%0t raw=%0d code=%0d over=%0d under=%0d folds=%0d fine=%0d",
-               $time, raw, code, over, under, logic_block.fold_count, logic_block.fine);
+      $display("regfold result time_ns=%0.3f raw=%0d code=%0d over=%0d under=%0d folds=%0d fine=%0d",
+               $realtime, raw, code, over, under, logic_block.fold_count, logic_block.fine);
 
 endmodule

@@ -44,6 +44,14 @@ let comp_noise_uv = 1e6 * $noise_out / gain
 echo "preamp_gain = $&gain"
 echo "comp_noise_uv = $&comp_noise_uv"
 
+* output spectrum over the low-frequency gain squared, which integrates to comp_noise_uv
+set gain_value = "$&gain"
+setplot noise1
+let comp_psd = onoise_spectrum * onoise_spectrum / ($gain_value * $gain_value)
+wrdata comparator_noise.txt comp_psd
+let comp_noise_1hz_nv = 1e9 * sqrt(comp_psd[0])
+echo "comp_noise_1hz_nv = $&comp_noise_1hz_nv"
+
 * one transient for the static trips and the delays
 alter vsense dc=0.495
 save v(vdd) v(inp) v(inm) v(out) i(vdd)

@@ -42,7 +42,7 @@ Xprobe xcore.sense vramp step_probe
 
 .control
 set num_threads=1
-save v(xcore.xintegrator.plate1) v(xcore.xintegrator.plate2) v(folds0) v(folds1) i(vmeter)
+save v(xcore.plate1) v(xcore.plate2) v(folds0) v(folds1) i(vmeter)
 
 tran 100n {t_end}
 meas tran injected avg i(vmeter) from=6u to={t_stop}
@@ -50,14 +50,14 @@ meas tran injected avg i(vmeter) from=6u to={t_stop}
 meas tran fold1 when v(folds0)={half} rise=1
 meas tran fold2 when v(folds1)={half} rise=1
 meas tran fold3 when v(folds0)={half} fall=1
-meas tran low2 when v(xcore.xintegrator.plate2)=0.15 rise=1
-meas tran high2 when v(xcore.xintegrator.plate2)=0.35 rise=1
+meas tran low2 when v(xcore.plate2)=0.15 rise=1
+meas tran high2 when v(xcore.plate2)=0.35 rise=1
 * the peak comes as the switch opens, a few ns after the count
 let peak_end = fold2 + 200n
-meas tran vpeak max v(xcore.xintegrator.plate2) from=$&fold1 to=$&peak_end
-meas tran vend find v(xcore.xintegrator.plate2) at={t_stop}
-meas tran vhold1 find v(xcore.xintegrator.plate2) at={t_hold1}
-meas tran vhold2 find v(xcore.xintegrator.plate2) at={t_hold2}
+meas tran vpeak max v(xcore.plate2) from=$&fold1 to=$&peak_end
+meas tran vend find v(xcore.plate2) at={t_stop}
+meas tran vhold1 find v(xcore.plate2) at={t_hold1}
+meas tran vhold2 find v(xcore.plate2) at={t_hold2}
 
 let cap_total_pf = injected * (high2 - low2) / 0.2 * 1e12
 let cap_fold_pf = injected * (fold3 - fold2) / vpeak * 1e12

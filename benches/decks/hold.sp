@@ -38,7 +38,7 @@ Ccomp comp 0 5f
 
 .control
 set num_threads=1
-save v(xcore.xintegrator.plate1) v(x) v(folds0) i(vmeter)
+save v(xcore.plate1) v(x) v(folds0) i(vmeter)
 tran 10n 360u 0 200n
 
 let v_charge_a = -1
@@ -49,13 +49,13 @@ let v_run_a = -1
 let v_run_b = -1
 let i_charge = 0
 let folds0_end = 2
-meas tran v_charge_a find v(xcore.xintegrator.plate1) at=5u
-meas tran v_charge_b find v(xcore.xintegrator.plate1) at=13u
+meas tran v_charge_a find v(xcore.plate1) at=5u
+meas tran v_charge_b find v(xcore.plate1) at=13u
 meas tran i_charge avg i(vmeter) from=5u to=13u
-meas tran v_hold_a find v(xcore.xintegrator.plate1) at=36u
-meas tran v_hold_b find v(xcore.xintegrator.plate1) at=236u
-meas tran v_run_a find v(xcore.xintegrator.plate1) at=260u
-meas tran v_run_b find v(xcore.xintegrator.plate1) at=360u
+meas tran v_hold_a find v(xcore.plate1) at=36u
+meas tran v_hold_b find v(xcore.plate1) at=236u
+meas tran v_run_a find v(xcore.plate1) at=260u
+meas tran v_run_b find v(xcore.plate1) at=360u
 meas tran folds0_end find v(folds0) at=360u
 
 if v_charge_b - v_charge_a < 0.1 or v_hold_b < 0.1 or v_run_b < 0.1 or folds0_end > $&half
