@@ -7,7 +7,7 @@ LOGIC_SOURCES := rtl/regfold_logic.sv
 COSIM_SOURCES := $(LOGIC_SOURCES) tb/regfold_cosim.sv
 TESTBENCH_SOURCES := $(LOGIC_SOURCES) tb/regfold_logic_tb.sv
 
-.PHONY: all logic conv sim test unit signoff pending clean
+.PHONY: all logic conv sim test unit signoff pending crossings records clean
 
 all: $(BUILD)/cosim/regfold_cosim $(BUILD)/logic/regfold_logic_tb
 
@@ -30,6 +30,15 @@ conv: all
 sim: all
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
 
+# each block's shortest bench at the corners beyond the locked three
+crossings: all
+	signoff sim benches/crossings.toml gm bdi outb trip fold -j 4
+
+# whole-channel runs outside CI: range ends, a change of range, the analog frame under both integration methods
+records: all
+	signoff sim benches/records.toml conv_narrow_p15 conv_narrow_m15 conv_wide_p60 conv_wide_m60 \
+		conv_range_change frame_trap frame_gear --corner tt -j 4
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -41,6 +50,13 @@ signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 
 test: all unit pending signoff
+
+# the drawn integrator, from the kit's device generators and standard cells
+.PHONY: layout
+layout:
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+		|| { tail -5 $(BUILD)/layout/magic.log; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,6 @@
 """Whole-channel conversion bench: one frame on transistors against the model at the same corner."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -15,6 +16,7 @@ from model.spice_io import SimulationError, read_figures, run_deck, signoff_envi
 DECKS = ROOT / "benches" / "decks"
 PERIOD = model.CLOCK_PERIOD
 FIRST_EDGE = 1e-6
+TRIP_LEVELS = (5, 15, 25, 35, 45)
 RESULT = re.compile(r"regfold result .*raw=(\d+) code=(\d+) over=(\d) under=(\d) folds=(\d+) fine=(\d+)")
 
 PLATE1 = "v(xchannel.xcore.plate1)"
@@ -37,73 +39,92 @@ def build_logic(folder):
     return program
 
 
-def simulate_frame(folder, supply, vin=0.0, wide=0):
+def simulate_frames(folder, supply, vin, wide_source, frames):
     logic = build_logic(folder)
     log = run_deck(DECKS / "conv_frame.sp", "frame", {
-        "vin": vin, "wide": wide, "logic": logic, "stop": edge(340) + 1e-6,
+        "vin": vin, "wide_source": wide_source, "logic": logic, "stop": edge(340 * frames) + 1e-6,
         "t_edge0": edge(0), "t_frame_end": edge(340), "supply": supply,
         "plate1": PLATE1, "plate2": PLATE2,
         "probes": f"{PLATE1} {PLATE2} v(folds2) v(folds1) v(folds0) v(comp) v(integrate_in)",
     })
     results = RESULT.findall(log)
-    if len(results) != 1:
-        raise SimulationError(f"expected one conversion result in the frame log, found {len(results)}")
-    raw, code, over, under, folds, fine = (int(x) for x in results[0])
+    if len(results) != frames:
+        raise SimulationError(f"expected {frames} conversion results in the frame log, found {len(results)}")
     figures = read_figures(log, ["power_uw", "cap_swing_v"])
-    return dict(raw=raw, code=code, over=over, under=under, folds=folds, fine=fine, **figures)
+    converted = []
+    for raw, code, over, under, folds, fine in results:
+        converted.append(dict(raw=int(raw), code=int(code), over=int(over), under=int(under),
+                              folds=int(folds), fine=int(fine)))
+    return converted, figures
 
 
-def channel_parameters(supply):
+def channel_parameters(supply, vin, wide):
     """Block runs at this corner that give the model its parameters."""
-    current = read_figures(run_deck(DECKS / "conv_current.sp", "current", {"vin": 0.0}),
+    current = read_figures(run_deck(DECKS / "conv_current.sp", f"current_{wide}",
+                                    {"vin": vin, "wide_level": wide * supply}),
                            ["current_na"])["current_na"] * 1e-9
     if current <= 0:
-        raise SimulationError(f"the integrator current at 0 V is not positive: {current}")
+        raise SimulationError(f"the integrator current at {vin} V is not positive: {current}")
 
     # three and a half folds, then a hold
     stop = 6e-6 + 3.5 * 4e-12 * 0.5 / current
     timing = {"current": current, "half": supply / 2, "t_stop": stop, "t_hold1": stop + 10e-6,
               "t_hold2": stop + 60e-6, "t_end": stop + 70e-6}
-    fold = read_figures(run_deck(DECKS / "conv_fold.sp", "fold", timing), [
+    fold = read_figures(run_deck(DECKS / "conv_fold.sp", f"fold_{wide}", timing), [
         "cap_total_pf", "cap_carry_ff", "vpeak", "injected_na", "leak_pa", "hold_step_mv"])
-    fold.update(read_figures(run_deck(DECKS / "conv_trip.sp", "trip", {"half": supply / 2}),
-                             ["vtrip", "residue_offset_mv"]))
+    names = [f"residue_offset_{level:02d}_mv" for level in TRIP_LEVELS]
+    trip = read_figures(run_deck(DECKS / "conv_trip.sp", "trip", {"half": supply / 2}), ["vtrip"] + names)
     vpeak = fold["vpeak"]
-    overshoot = vpeak - fold["vtrip"]
+    overshoot = vpeak - trip["vtrip"]
     if overshoot < -1e-3:
-        raise SimulationError(f"the fold peak {vpeak} V lies below the static trip {fold['vtrip']} V")
+        raise SimulationError(f"the fold peak {vpeak} V lies below the static trip {trip['vtrip']} V")
     c_total = fold["cap_total_pf"] * 1e-12
     slope = fold["injected_na"] * 1e-9 / c_total
     return model.Channel(
         current=current,
         c_total=c_total,
         c_carry=fold["cap_carry_ff"] * 1e-15,
-        v_trip=fold["vtrip"],
+        v_trip=trip["vtrip"],
         delay=max(overshoot, 0.0) / slope,
         leakage=fold["leak_pa"] * 1e-12,
         hold_step=fold["hold_step_mv"] * 1e-3,
-        residue_offset=fold["residue_offset_mv"] * 1e-3,
+        residue_offset=[(level / 100, trip[name] * 1e-3) for level, name in zip(TRIP_LEVELS, names)],
     )
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--vin", type=float, default=0.0, help="differential input in volts")
+    parser.add_argument("--wide", action="store_true", help="the +-64 mV range")
+    parser.add_argument("--range-change", action="store_true",
+                        help="two frames, the wide range requested during the first")
+    options = parser.parse_args()
     _, _, folder = signoff_environment()
     supply = float(os.environ["SIGNOFF_VDD"])
-    channel = channel_parameters(supply)
-    frame = simulate_frame(folder, supply)
-    predicted = model.convert(channel)
 
-    print(f"channel_raw = {frame['raw']}")
-    print(f"channel_folds = {frame['folds']}")
-    print(f"channel_fine = {frame['fine']}")
-    print(f"model_raw = {predicted.raw}")
-    print(f"model_folds = {predicted.folds}")
-    print(f"model_fine = {predicted.fine}")
-    print(f"model_current_na = {channel.current * 1e9:.4f}")
-    print(f"model_delay_ns = {channel.delay * 1e9:.3f}")
-    print(f"code_error_lsb = {frame['raw'] - predicted.raw}")
-    print(f"power_uw = {frame['power_uw']:.4f}")
-    print(f"cap_swing_v = {frame['cap_swing_v']:.4f}")
+    if options.range_change:
+        # the request lands in the middle of the first integration, the range changes at the next frame
+        request = edge(130)
+        wide_source = f"pwl(0 0 {request} 0 {request + 2e-9} {supply})"
+        ranges = [0, 1]
+    else:
+        wide_source = f"{supply if options.wide else 0.0}"
+        ranges = [1 if options.wide else 0]
+
+    frames, figures = simulate_frames(folder, supply, options.vin, wide_source, len(ranges))
+    for index, (frame, wide) in enumerate(zip(frames, ranges)):
+        predicted = model.convert(channel_parameters(supply, options.vin, wide))
+        prefix = "" if len(ranges) == 1 else f"frame{index + 1}_"
+        print(f"{prefix}channel_raw = {frame['raw']}")
+        print(f"{prefix}channel_folds = {frame['folds']}")
+        print(f"{prefix}channel_fine = {frame['fine']}")
+        print(f"{prefix}channel_code = {frame['code']}")
+        print(f"{prefix}model_raw = {predicted.raw}")
+        print(f"{prefix}model_folds = {predicted.folds}")
+        print(f"{prefix}model_fine = {predicted.fine}")
+        print(f"{prefix}code_error_lsb = {frame['raw'] - predicted.raw}")
+    print(f"power_uw = {figures['power_uw']:.4f}")
+    print(f"cap_swing_v = {figures['cap_swing_v']:.4f}")
 
 
 if __name__ == "__main__":

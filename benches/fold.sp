@@ -1,5 +1,4 @@
 regfold fold loss of the core behind bdi at 8 nA and 136 nA
-.include $ROOT/spice/core.spice
 .include $ROOT/benches/step_probe.spice
 .param half = {vdd/2}
 .csparam half = {half}
@@ -84,6 +83,7 @@ save v(xcore_low.integrate1) v(xcore_low.integrate2)
 save v(xcore_high.plate1) v(xcore_high.plate2)
 save v(xcore_high.integrate1) v(xcore_high.integrate2)
 save v(trip_fast) v(trip_fast_out) v(trip_slow) v(trip_slow_out) i(vmeter_low) i(vmeter_high)
+save v(folds2_low) v(folds1_low) v(folds0_low) v(folds2_high) v(folds1_high) v(folds0_high)
 
 * sentinels, so that a failed measurement cannot pass an old value
 let vtrip_fast = -1
@@ -135,9 +135,11 @@ echo "period_136n_us = $&period_136n_us"
 echo "vstart_mv = $&vstart_mv"
 echo "cap_pf = $&cap_pf"
 echo "i_high_na = $&i_high_na"
+wrdata fold_gray_high.txt v(folds2_high) v(folds1_high) v(folds0_high)
 
 * two folds at 8 nA
 tran 200n 620u
+wrdata fold_gray_low.txt v(folds2_low) v(folds1_low) v(folds0_low)
 
 let vtrip = -1
 let t_first_low = -1

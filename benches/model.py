@@ -1,8 +1,9 @@
 """Model bench: input-referred noise of the narrow range from block simulations at this corner.
 
 ngspice devices are silent in transient and ngspice has no periodic noise analysis, so the figure is
-an estimate: .noise of the Gm stage weighted by the 1 ms window from 1 Hz, plus the kTC noise of the
-capacitor resets and the comparator noise at every fold decision.
+an estimate: .noise of the Gm stage weighted by the 1 ms window from 1 Hz, the kTC noise of the
+capacitor resets, and the comparator's noise at every decision, its part below the fold rate added
+coherently over the folds and the rest independently.
 """
 
 import os
@@ -17,17 +18,36 @@ from model.spice_io import SimulationError, read_figures, read_table, run_deck, 
 
 DECKS = ROOT / "benches" / "decks"
 CAPACITANCE = 4e-12
+GM_STEP = 4e-3
 
 
-def transconductance():
-    """Narrow-range Gm of the chain from the current at +-4 mV."""
-    step = 4e-3
-    high = read_figures(run_deck(DECKS / "conv_current.sp", "current_high", {"vin": step}), ["current_na"])
-    low = read_figures(run_deck(DECKS / "conv_current.sp", "current_low", {"vin": -step}), ["current_na"])
-    gm = (high["current_na"] - low["current_na"]) * 1e-9 / (2 * step)
-    if gm <= 0:
-        raise SimulationError(f"the chain's Gm is not positive: {gm}")
-    return gm
+def chain_current(name, vin):
+    figures = read_figures(run_deck(DECKS / "conv_current.sp", name, {"vin": vin, "wide_level": 0}),
+                           ["current_na"])
+    return figures["current_na"] * 1e-9
+
+
+def spectrum(path):
+    rows = read_table(path, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def estimate(folder, name, vin, comparator, temperature, window):
+    """Noise terms at one input, input-referred in volts."""
+    run_deck(DECKS / "gm_noise.sp", f"gm_noise_{name}", {"vin": vin, "spectrum": f"gm_noise_{name}.txt"})
+    gm_stage = model.windowed_noise(*spectrum(folder / f"gm_noise_{name}.txt"), window=window, start=1.0)
+
+    current = chain_current(f"current_{name}", vin)
+    gm = (chain_current(f"current_{name}_high", vin + GM_STEP)
+          - chain_current(f"current_{name}_low", vin - GM_STEP)) / (2 * GM_STEP)
+    if current <= 0 or gm <= 0:
+        raise SimulationError(f"the chain's current {current} A or Gm {gm} S at {vin} V is not positive")
+    folds = round(current * window / (CAPACITANCE * model.RAMP_HIGH))
+    resets = model.reset_noise(CAPACITANCE, temperature, folds + 1, gm, window)
+    decisions = model.comparator_noise(*comparator, current, gm, CAPACITANCE, model.RAMP_HIGH, window)
+    total = (gm_stage ** 2 + resets ** 2 + decisions.total ** 2) ** 0.5
+    return dict(gm_stage=gm_stage, reset=resets, coherent=decisions.coherent,
+                independent=decisions.independent, total=total, gm=gm, current=current)
 
 
 def main():
@@ -35,24 +55,19 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     window = model.INTEGRATE_CYCLES * model.CLOCK_PERIOD
 
-    run_deck(DECKS / "gm_noise.sp", "gm_noise")
-    spectrum = read_table(folder / "gm_noise.txt", 2)
-    frequencies = [row[0] for row in spectrum]
-    density = [row[1] for row in spectrum]
-    gm_stage = model.windowed_noise(frequencies, density, window=window, start=1.0)
+    run_deck(DECKS / "comparator.sp", "comparator")
+    comparator = spectrum(folder / "comparator_noise.txt")
 
-    comparator = read_figures(run_deck(DECKS / "comparator.sp", "comparator"), ["comp_noise_uv"])
-    gm = transconductance()
-    folds = round(72e-9 * window / (CAPACITANCE * model.RAMP_HIGH))
-    resets = model.reset_noise(CAPACITANCE, temperature, folds + 1, gm, window)
-    decisions = model.comparator_noise(comparator["comp_noise_uv"] * 1e-6, folds, CAPACITANCE, gm, window)
-
-    total = (gm_stage ** 2 + resets ** 2 + decisions ** 2) ** 0.5
-    print(f"noise_gm_stage_uvrms = {gm_stage * 1e6:.4f}")
-    print(f"noise_reset_uvrms = {resets * 1e6:.4f}")
-    print(f"noise_comparator_uvrms = {decisions * 1e6:.4f}")
-    print(f"gm_narrow_us = {gm * 1e6:.4f}")
-    print(f"noise_uvrms = {total * 1e6:.4f}")
+    for name, vin in (("mid", 0.0), ("top", 0.016)):
+        terms = estimate(folder, name, vin, comparator, temperature, window)
+        label = "" if name == "mid" else "_16mv"
+        print(f"noise{label}_gm_stage_uvrms = {terms['gm_stage'] * 1e6:.4f}")
+        print(f"noise{label}_reset_uvrms = {terms['reset'] * 1e6:.4f}")
+        print(f"noise{label}_comparator_coherent_uvrms = {terms['coherent'] * 1e6:.4f}")
+        print(f"noise{label}_comparator_independent_uvrms = {terms['independent'] * 1e6:.4f}")
+        print(f"current{label}_na = {terms['current'] * 1e9:.4f}")
+        print(f"gm{label}_us = {terms['gm'] * 1e6:.4f}")
+        print(f"noise{label}_uvrms = {terms['total'] * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,16 @@ Two-bit fold count aliases in overload
    reads up to seven folds a clock, and the same case reads raw 4660 with OVER. Run: the testbench in
    ``tb/regfold_logic_tb.sv`` with the count cut to two bits in a scratch copy, then as committed.
 
+Logic clock counted twice through the bridges
+   At ff the conversion bench read -11 LSB, because INTEGRATE fell after 255 cycles. ``adc_bridge`` gives
+   the unknown state while its input lies inside its threshold band, and Icarus takes 0 to x and x to 1
+   as two rising edges, so a clock edge with a time point inside the band advanced the sequencer twice.
+   The d_cosim wrapper now reads every input as high only when it is a clean 1 (``=== 1'b1``). The test
+   ``tests/test_cosim_clock.py`` drives the sequencer through the same bridge model with 200 ns clock
+   edges. INTEGRATE is high for 256 cycles with the wrapper and for 128 with the inputs read plainly.
+   The conversion bench at ff then read -1 LSB (raw 2858 against the model's 2859, before the
+   comparator and Gm stage repairs of this section).
+
 Gm stage and bias
 -----------------
 
@@ -218,5 +228,21 @@ Trapezoidal ringing flipped counter flops
    outputs and the logic's bridges, ff read -1 LSB and tt still 126 LSB, and gear with ``reltol=1e-4``
    gave -1 LSB at tt, 0 at ss and -11 at ff (conversion bench). Whether the input network itself helps
    was not separated from the change of time steps. The benches that simulate folds use gear, and the
-   conversion decks also the tighter tolerance. The flop that changed state without a clock edge was
-   not traced further, so a change of the core or of the time steps can bring it back.
+   conversion decks also the tighter tolerance. The flop that changed state without a clock edge is
+   traced in the note on loose time steps below.
+
+Counter flops upset by loose time steps
+   A frame of the analog blocks alone at tt, driven by bench sources in place of the logic
+   (``frame_trap`` and ``frame_gear`` in ``benches/records.toml``), showed that the counter flops that
+   changed state without a clock edge were upset by the simulator and not by the clock. With the default
+   ``reltol`` of 1e-3, trapezoidal integration gave 39 Gray steps for 35 folds (4 invalid) and gear gave
+   41 (7 invalid). At each upset a storage node of a flop's slave latch crossed the rail in one step of
+   about 0.2 ns while the flop's clock nodes stayed at their rails, COMP was still below 10 mV and the
+   count clock within 10 mV of ground. So no runt or slow clock reached the flops, and the circuit was
+   not changed. The kit's netlists of the standard cells carry no junction areas, so the latch nodes hold
+   only gate and overlap capacitance, and a time step of a few hundred picoseconds across the
+   comparator's decision lets Newton settle such a node in its other state. With ``reltol=1e-4`` both
+   methods gave 35 steps with none invalid. The fold bench now counts invalid Gray steps (row
+   ``fold_gray_steps``, limit zero) at every corner, and the decks that simulate folds keep
+   ``reltol=1e-4``.
+

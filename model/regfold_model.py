@@ -27,12 +27,27 @@ class Channel:
     delay: float            # threshold crossing to swap at this current
     leakage: float = 0.0    # current lost from the integrating node
     hold_step: float = 0.0  # capacitor step as its integrate switch opens
-    residue_offset: float = 0.0   # held residue minus VRAMP when the comparator rises on the ramp
+    residue_offset: object = 0.0  # held residue minus VRAMP when the comparator rises on the ramp,
+                                  # one value or (level, offset) pairs rising in level
     window: float = INTEGRATE_CYCLES * CLOCK_PERIOD
 
     @property
     def c_fold(self):
         return self.c_total - self.c_carry
+
+    def offset_at(self, level):
+        """Residue trip offset at a residue level, straight between the given levels."""
+        if isinstance(self.residue_offset, (int, float)):
+            return float(self.residue_offset)
+        points = sorted(self.residue_offset)
+        if not points:
+            raise ValueError("the residue offset table is empty")
+        if level <= points[0][0]:
+            return points[0][1]
+        for (l0, o0), (l1, o1) in zip(points, points[1:]):
+            if level <= l1:
+                return o0 + (o1 - o0) * (level - l0) / (l1 - l0)
+        return points[-1][1]
 
 
 @dataclass
@@ -80,7 +95,7 @@ def residue_count(channel, residue):
         held_for = (SETTLE_CYCLES + sample) * CLOCK_PERIOD
         voltage = residue + channel.hold_step - channel.leakage * held_for / c_hold
         ramp = RAMP_HIGH * (1.0 - sample / RESIDUE_SAMPLES)
-        if voltage - channel.residue_offset > ramp:
+        if voltage - channel.offset_at(voltage) > ramp:
             fine += 1
     return fine
 
@@ -103,20 +118,44 @@ def window_weight(frequency, window):
     return 1.0 if x == 0.0 else (math.sin(x) / x) ** 2
 
 
-def windowed_noise(frequencies, density, window=INTEGRATE_CYCLES * CLOCK_PERIOD, start=1.0):
-    """RMS of an input-referred one-sided density (V^2/Hz) seen through the window, from start on.
+def _log_interpolate(frequencies, density, frequency):
+    """Density at a frequency between two points, straight in log-log."""
+    for (f0, s0), (f1, s1) in zip(zip(frequencies, density), zip(frequencies[1:], density[1:])):
+        if f0 <= frequency <= f1:
+            if s0 <= 0.0 or s1 <= 0.0:
+                return s0 + (s1 - s0) * (frequency - f0) / (f1 - f0)
+            share = math.log(frequency / f0) / math.log(f1 / f0)
+            return math.exp(math.log(s0) + share * math.log(s1 / s0))
+    raise ValueError(f"{frequency} Hz lies outside the noise spectrum")
 
-    Trapezoidal sum on the given points, which must rise in frequency.
+
+def band_noise(frequencies, density, start=1.0, stop=math.inf, window=None):
+    """RMS of a one-sided density (V^2/Hz) between start and stop, through the window if one is given.
+
+    Trapezoidal sum on the given points, which must rise in frequency; the band edges are
+    interpolated when they fall between points.
     """
-    points = [(f, s * window_weight(f, window)) for f, s in zip(frequencies, density) if f >= start]
-    if len(points) < 2:
-        raise ValueError("the noise spectrum has fewer than two points above the start frequency")
-    total = 0.0
-    for (f0, s0), (f1, s1) in zip(points, points[1:]):
+    for f0, f1 in zip(frequencies, frequencies[1:]):
         if f1 <= f0:
             raise ValueError("noise frequencies must rise")
+    points = [(f, s) for f, s in zip(frequencies, density) if start <= f <= stop]
+    for edge in (start, stop):
+        if frequencies[0] < edge < frequencies[-1] and all(f != edge for f, _ in points):
+            points.append((edge, _log_interpolate(frequencies, density, edge)))
+    points.sort()
+    if len(points) < 2:
+        raise ValueError("the noise spectrum has fewer than two points in the band")
+    if window is not None:
+        points = [(f, s * window_weight(f, window)) for f, s in points]
+    total = 0.0
+    for (f0, s0), (f1, s1) in zip(points, points[1:]):
         total += 0.5 * (s0 + s1) * (f1 - f0)
     return math.sqrt(total)
+
+
+def windowed_noise(frequencies, density, window=INTEGRATE_CYCLES * CLOCK_PERIOD, start=1.0):
+    """RMS of an input-referred one-sided density (V^2/Hz) seen through the window, from start on."""
+    return band_noise(frequencies, density, start=start, window=window)
 
 
 def reset_noise(capacitance, temperature, resets, transconductance, window):
@@ -125,7 +164,29 @@ def reset_noise(capacitance, temperature, resets, transconductance, window):
     return charge / (transconductance * window)
 
 
-def comparator_noise(input_noise, folds, capacitance, transconductance, window):
-    """Input-referred effect of comparator noise on every fold decision and on the residue."""
-    charge = input_noise * capacitance * math.sqrt(folds + 1)
-    return charge / (transconductance * window)
+@dataclass
+class DecisionNoise:
+    coherent: float      # input-referred, from comparator noise below the fold rate
+    independent: float   # input-referred, from comparator noise above it
+
+    @property
+    def total(self):
+        return math.hypot(self.coherent, self.independent)
+
+
+def comparator_noise(frequencies, density, current, transconductance, capacitance=4e-12,
+                     threshold=RAMP_HIGH, window=INTEGRATE_CYCLES * CLOCK_PERIOD, start=1.0):
+    """Input-referred effect of the comparator's noise (density at its input, V^2/Hz) on a conversion.
+
+    Each fold removes C (Vth + vn) and counts C Vth. Noise slower than the fold rate shifts every
+    threshold of the window alike, so its window average adds over the N folds into N C vn, which is
+    I / (Gm Vth) times vn at the input. Faster noise is independent from one decision to the next,
+    and the N folds and the residue decision add in power.
+    """
+    fold_rate = current / (capacitance * threshold)
+    folds = current * window / (capacitance * threshold)
+    slow = band_noise(frequencies, density, start=start, stop=fold_rate, window=window)
+    fast = band_noise(frequencies, density, start=fold_rate)
+    coherent = slow * current / (transconductance * threshold)
+    independent = fast * capacitance * math.sqrt(folds + 1) / (transconductance * window)
+    return DecisionNoise(coherent, independent)

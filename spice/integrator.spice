@@ -64,7 +64,8 @@ Xfolds1 gray1 VSS VSS VDD VDD FOLDS1 sky130_fd_sc_hd__buf_1
 Xfolds2 gray2 VSS VSS VDD VDD FOLDS2 sky130_fd_sc_hd__buf_1
 
 * swap delays
-* each stage is a long-channel inverter into a gate load, about 2.5 ns at tt
+* each stage is a long-channel inverter into a kit inverter, its node loaded by the drains of two
+* off devices, about 2.5 ns at tt
 * dlygate4sd3_1 is avoided because its hvt bin fails the model check at ss, -40 C
 Xslow1n slow1 parity VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xslow1p slow1 parity VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

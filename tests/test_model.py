@@ -95,3 +95,69 @@ def test_noise_needs_rising_frequencies():
 def test_reset_noise_known_value():
     sigma = m.reset_noise(4e-12, 300.0, 1, 4e-6, 1e-3)
     assert sigma == pytest.approx(math.sqrt(m.BOLTZMANN * 300 * 4e-12) / 4e-9, rel=1e-9)
+
+
+def test_constant_threshold_shift_loses_n_c_vos():
+    shift = 0.01
+    base = m.convert(ideal(73.2e-9))
+    shifted = m.convert(ideal(73.2e-9, v_trip=0.5 + shift))
+    # each fold removes C (Vth + Vos) and counts C Vth; one count is C Vth / 64 of charge
+    lost_charge = shifted.folds * 4e-12 * shift
+    assert base.raw - shifted.raw == pytest.approx(lost_charge / (4e-12 * 0.5 / 64), abs=1.0)
+
+
+def test_slow_comparator_noise_adds_coherently():
+    # all the power in a line far below the fold rate acts as a constant shift of every threshold
+    shift, current, gm, window = 1e-3, 72e-9, 4e-6, 1e-3
+    frequencies = [1e-4, 2e-4, 2.0000001e-4, 1e9]
+    density = [shift ** 2 / 1e-4] * 2 + [0.0, 0.0]
+    noise = m.comparator_noise(frequencies, density, current, gm, window=window, start=0.0)
+    folds = current * window / (4e-12 * 0.5)
+    assert noise.coherent == pytest.approx(folds * 4e-12 * shift / (gm * window), rel=1e-5)
+    assert noise.independent == 0.0
+
+
+def test_fast_comparator_noise_adds_in_power():
+    current, gm, window = 72e-9, 4e-6, 1e-3
+    frequencies = [1.0, 1e5, 1.00000001e5, 1e8]
+    density = [0.0, 0.0, 1e-16, 1e-16]
+    rms = math.sqrt(1e-16 * (1e8 - 1e5))
+    noise = m.comparator_noise(frequencies, density, current, gm, window=window, start=1.0)
+    folds = current * window / (4e-12 * 0.5)
+    assert noise.coherent == 0.0
+    assert noise.independent == pytest.approx(rms * 4e-12 * math.sqrt(folds + 1) / (gm * window), rel=1e-6)
+
+
+def test_comparator_noise_splits_at_the_fold_rate():
+    # white density from 1 Hz to 1 MHz; the fold rate at 72 nA is 36 kHz
+    frequencies = [10 ** (i / 20) for i in range(0, 121)]
+    density = [1e-12] * len(frequencies)
+    noise = m.comparator_noise(frequencies, density, 72e-9, 4e-6)
+    fast = math.sqrt(1e-12 * (1e6 - 36e3))
+    assert noise.independent == pytest.approx(fast * 4e-12 * math.sqrt(37) / (4e-6 * 1e-3), rel=1e-6)
+    assert noise.total > noise.independent
+
+
+def test_band_edges_are_interpolated():
+    frequencies = [1.0, 1e3, 1e6]
+    density = [2e-12] * 3
+    assert m.band_noise(frequencies, density, start=10.0, stop=100.0) == pytest.approx(
+        math.sqrt(2e-12 * 90.0), rel=1e-9)
+
+
+def test_residue_offset_follows_the_level():
+    table = [(0.05, 0.004), (0.45, -0.004)]
+    channel = ideal(73.2e-9, residue_offset=table)
+    assert channel.offset_at(0.25) == pytest.approx(0.0)
+    assert channel.offset_at(0.15) == pytest.approx(0.002)
+    assert channel.offset_at(0.0) == pytest.approx(0.004)
+    assert channel.offset_at(0.6) == pytest.approx(-0.004)
+    # the same table in the other order
+    assert ideal(73.2e-9, residue_offset=table[::-1]).offset_at(0.35) == pytest.approx(-0.002)
+    # a residue of 0.3 V meets an offset of -1 mV, which lifts fine against no offset
+    assert m.convert(channel).fine >= m.convert(ideal(73.2e-9)).fine
+
+
+def test_empty_offset_table_fails():
+    with pytest.raises(ValueError):
+        m.convert(ideal(73.2e-9, residue_offset=[]))

@@ -12,8 +12,8 @@ Vdiff_n inn_src cm {-vin/2}
 Rsource_p inp_src inp 10k
 Rsource_n inn_src inn 10k
 
-* narrow range through the same kit inverters as the top
-Vwide wide_src 0 0
+* range select through the same kit inverters as the top
+Vwide wide_src 0 {wide_level}
 Rwide wide_src wide_in 1k
 Xwide_a wide_in 0 0 vdd vdd wide_n sky130_fd_sc_hd__inv_1
 Xwide_b wide_n 0 0 vdd vdd wide_i sky130_fd_sc_hd__inv_1

@@ -1,5 +1,4 @@
 regfold fold and hold of the core at the conversion current
-.include $ROOT/spice/core.spice
 .include $ROOT/benches/step_probe.spice
 .param current = {current}
 .param clear_end = 5u

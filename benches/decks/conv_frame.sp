@@ -1,9 +1,7 @@
 regfold whole channel, one conversion frame
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/regfold.spice
 .include $ROOT/benches/step_probe.spice
 .param vin = {vin}
-.param wide = {wide}
 .param period = 3.90625u
 .param ramp_start = {1u + 266*period}
 .param ramp_end = {1u + 330*period}
@@ -29,7 +27,7 @@ Rramp ramp_src vramp 1k
 * bench clock and reset
 Vclock clock 0 pulse(0 {vdd} 1u 1n 1n {period/2 - 1n} {period})
 Vreset reset 0 pwl(0 0 {1u + 2.5*period} 0 {1u + 2.5*period + 1n} {vdd})
-Vwide wide_request 0 {wide*vdd}
+Vwide wide_request 0 {wide_source}
 
 * channel
 Xchannel vdd 0 inp inn ibias_pin vramp wide_in integrate_in clear_in folds2 folds1 folds0 comp regfold

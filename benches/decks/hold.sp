@@ -1,5 +1,4 @@
 regfold hold leakage of a charged integration capacitor in the core
-.include $ROOT/spice/core.spice
 .param half = {vdd/2}
 .csparam half = {half}
 .options method=gear
