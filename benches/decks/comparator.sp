@@ -34,12 +34,12 @@ Cload out 0 5f
 .control
 set num_threads=1
 
-* input noise at balance over the preamp band
-noise v(xdut.pre_b, xdut.pre_a) vsense dec 20 1 10g
+* input noise at balance, preamp output (second stage) over its low-frequency gain
+noise v(xdut.amp_b, xdut.amp_a) vsense dec 20 1 10g
 setplot noise2
 set noise_out = "$&onoise_total"
 ac dec 1 10 10
-let gain = abs(v(xdut.pre_b) - v(xdut.pre_a))
+let gain = abs(v(xdut.amp_b) - v(xdut.amp_a))
 let comp_noise_uv = 1e6 * $noise_out / gain
 echo "preamp_gain = $&gain"
 echo "comp_noise_uv = $&comp_noise_uv"
@@ -56,11 +56,28 @@ echo "comp_noise_1hz_nv = $&comp_noise_1hz_nv"
 alter vsense dc=0.495
 save v(vdd) v(inp) v(inm) v(out) i(vdd)
 tran 2n 345u
+
+* sentinels, so that a failed measurement cannot pass an old value
+let vrise = 1
+let vfall = 1
+let vresidue = 1
+let tcross1 = -1
+let tout1 = -1
+let tcross2 = -1
+let tout2 = -1
+let tcross3 = -1
+let tout3 = -1
+let tdrop = -1
+
 let half = 0.5 * v(vdd)[0]
 let diff = v(inp) - v(inm)
 meas tran vrise find diff when v(out)=$&half rise=1
 meas tran vfall find diff when v(out)=$&half fall=1 from=100u
 meas tran vresidue find diff when v(out)=$&half rise=1 from=210u
+if vrise > 0.5 or vfall > 0.5 or vresidue > 0.5
+  echo "error: a static trip of the comparator was not found"
+  quit 1
+end
 let trip_mv = 1000 * vrise
 let hyst_mv = 1000 * (vrise - vfall)
 let trip_inm_mv = 1000 * vresidue
@@ -74,6 +91,10 @@ meas tran tout2 when v(out)=$&half rise=1 from=332.52u
 meas tran tcross3 when v(inp)=$&vtrip rise=1 from=333.64u
 meas tran tout3 when v(out)=$&half rise=1 from=333.64u
 meas tran tdrop when v(out)=$&half fall=1 from=332.5u
+if tcross1 < 0 or tout1 < 0 or tcross2 < 0 or tout2 < 0 or tcross3 < 0 or tout3 < 0 or tdrop < 0
+  echo "error: a fold crossing or an output edge was not found"
+  quit 1
+end
 meas tran idle avg i(vdd) from=330.5u to=330.95u
 meas tran ihigh avg i(vdd) from=344.25u to=344.39u
 let delay_fast_ns = 1e9 * (tout1 - tcross1)
