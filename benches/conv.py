@@ -16,7 +16,7 @@ from model.spice_io import SimulationError, read_figures, run_deck, signoff_envi
 DECKS = ROOT / "benches" / "decks"
 PERIOD = model.CLOCK_PERIOD
 FIRST_EDGE = 1e-6
-TRIP_LEVELS = (5, 15, 25, 35, 45)
+TRIP_LEVELS = {"0p02": 0.02, "0p10": 0.10, "0p25": 0.25, "0p40": 0.40, "0p48": 0.48}
 RESULT = re.compile(r"regfold result .*raw=(\d+) code=(\d+) over=(\d) under=(\d) folds=(\d+) fine=(\d+)")
 
 PLATE1 = "v(xchannel.xcore.plate1)"
@@ -72,23 +72,25 @@ def channel_parameters(supply, vin, wide):
               "t_hold2": stop + 60e-6, "t_end": stop + 70e-6}
     fold = read_figures(run_deck(DECKS / "conv_fold.sp", f"fold_{wide}", timing), [
         "cap_total_pf", "cap_carry_ff", "vpeak", "injected_na", "leak_pa", "hold_step_mv"])
-    names = [f"residue_offset_{level:02d}_mv" for level in TRIP_LEVELS]
-    trip = read_figures(run_deck(DECKS / "conv_trip.sp", "trip", {"half": supply / 2}), ["vtrip"] + names)
+    # the residue trip bench: held residue minus VRAMP at each level, and the rising fold trip
+    names = [f"trip_{name}_mv" for name in TRIP_LEVELS]
+    trip = read_figures(run_deck(ROOT / "benches" / "trip.sp", "trip"), ["trip_fold_mv"] + names)
+    v_trip = model.RAMP_HIGH + trip["trip_fold_mv"] * 1e-3
     vpeak = fold["vpeak"]
-    overshoot = vpeak - trip["vtrip"]
+    overshoot = vpeak - v_trip
     if overshoot < -1e-3:
-        raise SimulationError(f"the fold peak {vpeak} V lies below the static trip {trip['vtrip']} V")
+        raise SimulationError(f"the fold peak {vpeak} V lies below the static trip {v_trip} V")
     c_total = fold["cap_total_pf"] * 1e-12
     slope = fold["injected_na"] * 1e-9 / c_total
     return model.Channel(
         current=current,
         c_total=c_total,
         c_carry=fold["cap_carry_ff"] * 1e-15,
-        v_trip=trip["vtrip"],
+        v_trip=v_trip,
         delay=max(overshoot, 0.0) / slope,
         leakage=fold["leak_pa"] * 1e-12,
         hold_step=fold["hold_step_mv"] * 1e-3,
-        residue_offset=[(level / 100, trip[name] * 1e-3) for level, name in zip(TRIP_LEVELS, names)],
+        residue_offset=[(level, trip[f"trip_{name}_mv"] * 1e-3) for name, level in TRIP_LEVELS.items()],
     )
 
 

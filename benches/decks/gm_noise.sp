@@ -12,7 +12,7 @@ Rwide wide_drive wide 1k
 
 * differential input around the common mode, each side through 5k
 * the source resistors are kept noiseless so that only the circuit is counted
-Vdiff diff 0 dc 0 ac 1
+Vdiff diff 0 dc {vin} ac 1
 Vcm cm 0 {vdd/2+vcm_offset}
 Einp inp_drive cm diff 0 0.5
 Einn inn_drive cm diff 0 -0.5
@@ -39,7 +39,7 @@ set num_threads=1
 noise v(sense) Vdiff dec 20 1 1e6
 setplot noise1
 let psd = inoise_spectrum*inoise_spectrum
-wrdata gm_noise.txt psd
+wrdata {spectrum} psd
 let f = frequency
 let gm_noise_white_nv = 1e9*inoise_spectrum[60]
 let gm_noise_1hz_nv = 1e9*inoise_spectrum[0]

@@ -1,5 +1,5 @@
 * about 0.05 fF/um of metal1 and metal2 plus 0.2 fF a via stack
-.subckt gm_stage_wires VSS INP INN OUTA OUTB SNA SNB SPA SPB sna3 snb3 spa3 spb3 VW VBN VBP VBNX WIDEB
+.subckt gm_stage_wires VSS INP INN OUTA OUTB SNA SNB SPA SPB sna3 snb3 spa3 spb3 VW VWN VBN VBP VBNX WIDEB
 
 * inputs reach both pairs over about 150 um
 Cinp INP VSS 8f
@@ -21,8 +21,9 @@ Csnb3 snb3 VSS 3f
 Cspa3 spa3 VSS 3f
 Cspb3 spb3 VSS 3f
 
-* well bias joins the two pair wells over about 100 um
+* well biases join the pair wells over about 100 um
 Cvw VW VSS 5f
+Cvwn VWN VSS 5f
 
 * tail gates span four tail arrays, about 300 um
 Cvbn VBN VSS 16f
