@@ -51,7 +51,7 @@ signoff: all
 
 test: all unit pending signoff
 
-# the drawn integrator, from the kit's device generators and standard cells
+# the drawn core, from the kit's device generators and standard cells
 .PHONY: layout
 layout:
 	mkdir -p $(BUILD)/layout

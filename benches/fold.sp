@@ -14,24 +14,24 @@ Ibota vbota 0 100n
 Xbota vbota vbota vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Icmp vbcmp 0 1u
 Xcmp vbcmp vbcmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vref vref_src 0 0.9
+Vref vref_src 0 {vdd/2}
 Rref vref_src vref 10k
 Vramp ramp_src 0 0.5
 Rramp_low ramp_src vramp_low 1k
 Rramp_high ramp_src vramp_high 1k
 Rramp_trip ramp_src vramp_trip 1k
 
-* gm stage outputs, kit pfet mirrors with 75 fF, current read in the meters
+* gm stage outputs, kit pfet mirrors with the 90 fF of OUTA, current read in the meters
 Iset_low set_low 0 8n
 Xset_low set_low set_low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsource_low drain_low set_low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmeter_low drain_low in_low 0
-Cin_low in_low 0 75f
+Cin_low in_low 0 90f
 Iset_high set_high 0 136n
 Xset_high set_high set_high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsource_high drain_high set_high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vmeter_high drain_high in_high 0
-Cin_high in_high 0 75f
+Cin_high in_high 0 90f
 
 * control inputs through the kit inverters of the top
 * the 136 nA channel stops integrating once its folds are measured, to keep the long run cheap

@@ -1,10 +1,10 @@
 set cells_gds $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
 # floorplan, in um
-# From left to right: the comparator place, the gate risers and switches, the MIM array. Below them
-# the routing channel, and under it the standard-cell row between the first delay stage, which
-# takes parity, and the other five. SENSE (metal4), COMP, VDD and VSS (channel tracks) end at the
-# right edge of the comparator place.
+# From left to right: the comparator, the gate risers and switches, the MIM array. Below them the
+# routing channel, and under it the standard-cell row between the first delay stage, which takes
+# parity, and the other five. SENSE runs on metal4 from the switches to the comparator's input pair;
+# COMP, VDD and VSS reach the comparator along their channel tracks.
 set comparator_place {0 0 48 141}
 set riser_x 50.0
 set switch_x 61.6
@@ -25,7 +25,39 @@ proc track {index} {
     return [expr {20.6 + 0.9 * ($index - 1)}]
 }
 
-set ports {VDD VSS COMP INTEGRATE CLEAR FOLDS2 FOLDS1 FOLDS0 integrate1 integrate2}
+# Comparator: the input pair lies across SENSE with the bias devices above it and its poly loads at
+# its left end below. Under the pair's middle the later stages are rows of small devices joined by
+# short metal, the shift pair over them and the output devices with the hold switches to their
+# right, so that COMP drops straight to its channel track. The supplies come down metal2 spines at
+# the right edge.
+set pair_x 7.0
+set pair_y 85.19
+set tails_x 6.86
+set tails_y 97.35
+set hyst_x 22.44
+set hyst_y 104.9
+set loads_x 8.0
+set loads_y 9.71
+set block_x 23.835
+set shift_y 78.79
+set stage2_y 75.34
+set stage3_y 71.99
+set stage4_y 69.6
+set output_x 31.6
+set sense_end 25.0
+set vss_spine 48.6
+set vdd_spine 49.2
+
+# comparator lanes, metal3: over the pair (lane 1 at the height of SENSE), under it, and over the
+# hold switches
+set lanes {92.85 93.75 94.65 95.55 96.45 103.95 84.19 81.2 76.0}
+proc lane {index} {
+    return [lindex $::lanes [expr {$index - 1}]]
+}
+
+set comp_y [track 2]
+
+set ports {VDD VSS COMP INTEGRATE CLEAR FOLDS2 FOLDS1 FOLDS0 integrate1 integrate2 VRAMP VBCMP}
 
 # drawing helpers
 proc box_at {x0 y0 x1 y1} {
@@ -72,18 +104,108 @@ proc stack {x y from to {metal1 tall}} {
 }
 
 # A kit device from the generator, lower left at x y. Its pins are the centres of the source and
-# drain pads (left, right) and of the gate strips (low, high), at the generator's fixed offsets.
-proc device {name model w l x y {ring {}}} {
+# drain pads (left, right), of the gate strips (low, high) and of its guard ring's sides (west,
+# east), at the generator's fixed offsets. A gate strip left out (botc 0 or topc 0) brings that
+# side of the ring in, and a pfet's other side moves out by 5 nm. Two fingers share the middle
+# pad, with a second gate strip (high2).
+proc device {name model w l x y {options {}}} {
     box_at $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 1 viagl 0 viagr 0 {*}$ring
-    set edge [expr {[string match p* $model] ? 0.83 : 0.785}]
-    set width [expr {$l + 1.43}]
-    set height [expr {$w + 2 * $edge}]
-    set middle [expr {$y + $edge + $w / 2.0}]
-    set ::at($name.left) [list [expr {$x + 0.57}] $middle m1]
-    set ::at($name.right) [list [expr {$x + $width - 0.57}] $middle m1]
-    set ::at($name.low) [list [expr {$x + $width / 2.0}] [expr {$y + 0.51}] m1]
-    set ::at($name.high) [list [expr {$x + $width / 2.0}] [expr {$y + $height - 0.51}] m1]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 1 viagl 0 viagr 0 {*}$options
+    if {![dict get [dict merge {guard 1} $options] guard]} {
+        # no ring: pins from the lower left of the well box
+        set middle [expr {$y + 0.5 + $w / 2.0}]
+        set ::at($name.left) [list [expr {$x + 0.325}] $middle pad]
+        set ::at($name.right) [list [expr {$x + $l + 0.615}] $middle pad]
+        set ::at($name.low) [list [expr {$x + $l / 2.0 + 0.47}] [expr {$y + 0.18}] m1]
+        set ::at($name.high) [list [expr {$x + $l / 2.0 + 0.47}] [expr {$y + $w + 0.82}] m1]
+        return
+    }
+    lassign [margins $model $options] bottom top gate
+    set strips [dict merge {botc 1 topc 1} $options]
+    set fingers [dict get [dict merge {nf 1} $options] nf]
+    set width [expr {$fingers * ($l + 0.29) + 1.14}]
+    set height [expr {$w + $bottom + $top}]
+    set middle [expr {$y + $bottom + $w / 2.0}]
+    set centre [expr {$x + 0.715 + $l / 2.0}]
+    if {$fingers == 2} {
+        set ::at($name.middle) [list [expr {$x + 0.86 + $l}] $middle pad]
+        set ::at($name.high2) [list [expr {$centre + $l + 0.29}] [expr {$y + $height - $gate}] m1]
+    }
+    set ::at($name.left) [list [expr {$x + 0.57}] $middle pad]
+    set ::at($name.right) [list [expr {$x + $width - 0.57}] $middle pad]
+    set ::at($name.low) [list $centre [expr {$y + $gate}] m1]
+    set ::at($name.high) [list $centre [expr {$y + $height - $gate}] m1]
+    set ::at($name.west) [list $x $middle pad]
+    set ::at($name.east) [list [expr {$x + $width}] $middle pad]
+
+    # the gate contacts of a short device are under metal1's minimum area until grown outwards
+    if {$l < 0.5} {
+        if {[dict get $strips botc]} {
+            rect m1 [expr {$centre - 0.145}] [expr {$y + 0.3}] [expr {$centre + 0.145}] [expr {$y + 0.625}]
+        }
+        if {[dict get $strips topc]} {
+            rect m1 [expr {$centre - 0.145}] [expr {$y + $height - 0.625}] [expr {$centre + 0.145}] [expr {$y + $height - 0.3}]
+        }
+    }
+}
+
+# the ring's margins below and above the channel, and the gate strips' distance from the ring
+proc margins {model options} {
+    set strips [dict merge {botc 1 topc 1} $options]
+    set both [expr {[dict get $strips botc] && [dict get $strips topc]}]
+    set pfet [string match p* $model]
+    set edge [expr {$pfet ? ($both ? 0.83 : 0.835) : 0.785}]
+    set bottom [expr {[dict get $strips botc] ? $edge : 0.475}]
+    set top [expr {[dict get $strips topc] ? $edge : 0.475}]
+    return [list $bottom $top [expr {$pfet && !$both ? 0.515 : 0.51}]]
+}
+
+# a pad to a side of its own guard ring, which must carry metal1 there
+proc tie {pin side} {
+    lassign $::at($pin) x y
+    hwire m1 $y $x [lindex $::at($side) 0] 0.26
+}
+
+# A pad led out across a ring side without metal1, for a contact on that side: the gate contact of
+# a short device is too close to its pads for two metal2 stubs side by side.
+proc escape {pin side} {
+    lassign $::at($pin) x y
+    hwire m1 $y $x [lindex $::at($side) 0] 0.23
+    set ::at($pin.out) [list [lindex $::at($side) 0] $y pad]
+}
+
+# two pads joined on metal1 at the height of the shorter one, across a gate or a ring side
+proc join_pads {from to} {
+    lassign $::at($from) x0 y0
+    lassign $::at($to) x1 y1
+    hwire m1 [expr {min($y0, $y1)}] $x0 $x1 0.23
+}
+
+# a device as a diode: a gate strip joined to one of its pads
+proc diode {name side {strip high}} {
+    lassign $::at($name.$side) x y
+    lassign $::at($name.$strip) gate_x gate_y
+    rect m1 [expr {$x - 0.115}] [expr {min($y, $gate_y) - 0.115}] [expr {$x + 0.115}] [expr {max($y, $gate_y) + 0.115}]
+    rect m1 [expr {min($x, $gate_x) - 0.115}] [expr {$gate_y - 0.115}] [expr {max($x, $gate_x) + 0.115}] [expr {$gate_y + 0.115}]
+}
+
+# a metal2 path through points given as pins or as x y pairs, with a contact down at each pin
+proc path {args} {
+    set points {}
+    foreach point $args {
+        if {[info exists ::at($point)]} {
+            lassign $::at($point) x y layer
+            stack $x $y m1 m2 [expr {$layer eq "m1" ? "flat" : "tall"}]
+            lappend points [list $x $y]
+        } else {
+            lappend points $point
+        }
+    }
+    foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+        lassign $from x0 y0
+        lassign $to x1 y1
+        rect m2 [expr {min($x0, $x1) - 0.14}] [expr {min($y0, $y1) - 0.14}] [expr {max($x0, $x1) + 0.14}] [expr {max($y0, $y1) + 0.14}]
+    }
 }
 
 proc point {pin} {
@@ -115,6 +237,7 @@ proc stub {pin y} {
     switch $layer {
         li {stack $x $from li m2}
         m1 {stack $x $from m1 m2 flat}
+        pad {stack $x $from m1 m2}
         m3 {stack $x $from m2 m3}
     }
     vwire m2 $x $from $y 0.28
@@ -304,7 +427,7 @@ proc switches {} {
     stack {*}$::at(plate1) m2 m4
     stack {*}$::at(plate2) m2 m4
 
-    # SENSE on the left, to the comparator place; X on the right
+    # SENSE on the left, over to the input pair; X on the right
     set sense_x [expr {$xb - 4.03}]
     set x_x [expr {$xb + 4.86}]
     foreach name {sense1n sense1p sense2p sense2n} {
@@ -315,8 +438,9 @@ proc switches {} {
     vwire m2 $sense_x [expr {[lindex $::at(sense2n.left) 1] - 0.14}] [expr {[lindex $::at(sense1n.left) 1] + 0.14}] 0.3
     set y [lindex $::at(plate1) 1]
     stack $sense_x $y m2 m4
-    hwire m4 $y [lindex $::comparator_place 2] $sense_x 0.4
-    name_net SENSE m4 [expr {[lindex $::comparator_place 2] + 0.3}] $y
+    hwire m4 $y $::sense_end $sense_x 0.4
+    stack $::sense_end $y m3 m4
+    name_net sense m4 [expr {[lindex $::comparator_place 2] + 0.3}] $y
     foreach name {int1n int1p int2p int2n} {
         lassign [point $name.right] x y
         stack $x $y m1 m2
@@ -482,10 +606,11 @@ proc delay_devices {} {
 # channel: each net on its track, pins joining from the row and the delay devices below or
 # from the switch risers above; the decision path takes the lowest tracks, whose stubs are shortest
 proc channel {} {
-    set left [lindex $::comparator_place 2]
     set right [expr {[unit_x 5] + $::unit}]
-    net VDD $::vdd_y 0.6 $left riser.well {*}[array names ::at vpwr.*] {*}[array names ::at delay.vdd.*]
-    net VSS $::vss_y 0.6 $left {*}[array names ::at vgnd.*] {*}[array names ::at delay.vss.*] $right
+    net VDD $::vdd_y 0.6 $::vdd_spine riser.well {*}[array names ::at vpwr.*] {*}[array names ::at delay.vdd.*] \
+        {*}[array names ::at rail.vdd.*]
+    net VSS $::vss_y 0.6 $::vss_spine {*}[array names ::at vgnd.*] {*}[array names ::at delay.vss.*] $right \
+        {*}[array names ::at rail.vss.*]
 
     net parity [track 1] 0.34 stage1.in drive_sense1.A drive_int1.A parity_inv.A parity.X carry1.A carry2.A
     net carry2 [track 1] 0.34 carry2.X next2.B
@@ -493,7 +618,7 @@ proc channel {} {
     net integrate_n [track 1] 0.34 integrate_inv.Y run.A
     net slow2 [track 1] 0.34 mid2.A stage2.out
 
-    net COMP [track 2] 0.34 $left clock.A
+    net COMP [track 2] 0.34 [expr {[lindex $::at(outp.right.out) 0] - 0.15}] clock.A
     net gated_clock [track 2] 0.34 clock.X clock_buf.A
     net reset1_n [track 2] 0.34 drive_reset1_n.Y drive_reset1.A
     net parity_n [track 2] 0.34 drive_int2.A drive_sense2.A parity_inv.Y
@@ -560,21 +685,396 @@ proc channel {} {
     net reset2 [track 20] 0.34 riser.reset2 drive_reset2.Y
 }
 
-proc integrator {} {
-    load integrator -force
+# Devices from x to the right, each with its source pad tied to the side of its ring named (west,
+# east), or down to the ring's bottom side (left, right pad), for which its lower gate strip is
+# left out. Neighbours of one height abut; a change of height leaves a gap, because the generator
+# spaces the contacts of a ring side by that side's length. A metal1 rail along the bottom sides
+# joins the rings, and a row of pfets gets one well.
+proc row {x y devices {options {}}} {
+    set start $x
+    set last 0
+    set tallest 0
+    foreach {name model w l source} $devices {
+        set more [concat $options [dict get {west {viagl 100} east {viagr 100} left {botc 0} right {botc 0} outer {botc 0} - {}} $source]]
+        lassign [margins $model $more] bottom top
+        set height [expr {$w + $bottom + $top}]
+        set width [expr {[dict get [dict merge {nf 1} $more] nf] * ($l + 0.29) + 1.14}]
+        if {$last && $height != $last} {set x [expr {$x + 0.45}]}
+        device $name $model $w $l $x $y $more
+        switch $source {
+            west - east {tie $name.[dict get {west left east right} $source] $name.$source}
+            left - right - outer {
+                foreach pad [expr {$source eq "outer" ? {left right} : $source}] {
+                    lassign $::at($name.$pad) px py
+                    rect m1 [expr {$px - 0.115}] $y [expr {$px + 0.115}] $py
+                }
+            }
+        }
+        pad mcon [expr {$x + $width / 2.0}] $y 0.17 0.17
+        set x [expr {$x + $width}]
+        set last $height
+        set tallest [expr {max($tallest, $height)}]
+    }
+    hwire m1 $y $start $x 0.23
+    if {[string match p* $model]} {
+        rect nwell [expr {$start - 0.265}] [expr {$y - 0.265}] [expr {$x + 0.265}] [expr {$y + $tallest + 0.265}]
+    }
+}
+
+# Input pair: fingers A B B A A B B A (A on sense, B on VRAMP) without rings of their own, between
+# two dummies whose rings tap the common well. Sources go up to the tail, gates up to the inputs and
+# drains down to the loads, each half the mirror image of the other. The fingers' channels line up
+# with the dummies'.
+proc input_pair {} {
+    device dummy1 pfet_01v8_lvt 5 1 $::pair_x $::pair_y {viagl 100 viagr 100}
+    set x [expr {[lindex $::at(dummy1.east) 0] + 0.245}]
+    foreach name {inp1 inm1 inm2 inp2 inp3 inm3 inm4 inp4} {
+        device $name pfet_01v8_lvt 5 1 $x [expr {$::pair_y + 0.33}] {guard 0}
+        set x [expr {$x + 1.93}]
+    }
+
+    # the fingers' well boxes are 1.94 um wide and overlap by 10 nm
+    device dummy2 pfet_01v8_lvt 5 1 [expr {$x + 0.01 + 0.245}] $::pair_y {viagl 100 viagr 100}
+
+    # contacts at the pads' ends nearest their lanes, drains down and sources up
+    foreach name {inp1 inm1 inm2 inp2 inp3 inm3 inm4 inp4} drain {left left left left right right right right} {
+        set source [dict get {left right right left} $drain]
+        lset ::at($name.$drain) 1 [expr {$::pair_y + 1.03}]
+        lset ::at($name.$source) 1 [expr {$::pair_y + 5.63}]
+    }
+
+    # dummies off, on the ring
+    foreach name {dummy1 dummy2} outer {west east} {
+        tie $name.left $name.west
+        tie $name.right $name.east
+        tie $name.low $name.$outer
+    }
+}
+
+# first- and second-stage tails, sources on the ring sides that two units share
+proc tails {} {
+    row $::tails_x $::tails_y {
+        tail1 pfet_01v8 4 2 west
+        tail2 pfet_01v8 4 2 east
+        tail3 pfet_01v8 4 2 west
+        tail4 pfet_01v8 4 2 east
+        tail5 pfet_01v8 4 2 west
+        tail6 pfet_01v8 4 2 east
+    }
+}
+
+# hysteresis source: three long devices in series, stacked from the output up to VDD
+proc hysteresis {} {
+    device hyst3 pfet_01v8 2.4 20 $::hyst_x $::hyst_y {viagr 100}
+    device hyst2 pfet_01v8 2.4 20 $::hyst_x [expr {$::hyst_y + 4.06}]
+    device hyst1 pfet_01v8 2.4 20 $::hyst_x [expr {$::hyst_y + 8.12}] {viagl 100}
+    tie hyst1.left hyst1.west
+
+    # series nodes and gates on metal2, clear of the gate strips
+    path hyst3.left hyst2.left
+    path hyst2.right hyst1.right
+    path hyst3.low hyst2.low hyst1.low
+}
+
+# Poly loads: strips D A B B A D for a common centroid, each load two strips in series joined at
+# the bottom, pre_a and pre_b at the tops of the outer A and the second B, with a top on VSS
+# between them. The other tops and both ends of the dummies go to the ring, which is VSS.
+proc loads {} {
+    box_at $::loads_x $::loads_y $::loads_x $::loads_y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 loads w 0.35 l 66.5 nx 6 guard 1
+    set top [expr {$::loads_y + 71.79}]
+    foreach k {0 1 2 3 4 5} {
+        set strip($k) [expr {$::loads_x + 0.74 + 0.83 * $k}]
+    }
+    foreach k {0 2 4 5} {
+        rect li [expr {$strip($k) - 0.175}] [expr {$top - 0.79}] [expr {$strip($k) + 0.175}] $top
+    }
+    foreach k {0 5} {
+        rect li [expr {$strip($k) - 0.175}] $::loads_y [expr {$strip($k) + 0.175}] [expr {$::loads_y + 1.0}]
+    }
+    set bottom [expr {$::loads_y + 1.65}]
+    rect li $strip(2) [expr {$bottom - 0.25}] $strip(3) [expr {$bottom + 0.25}]
+    path [list $strip(1) $bottom] [list $strip(4) $bottom]
+    stack $strip(1) $bottom m1 m2
+    stack $strip(4) $bottom m1 m2
+
+    set ::at(loads.a) [list $strip(1) [expr {$top - 1.65}] pad]
+    set ::at(loads.b) [list $strip(3) [expr {$top - 1.65}] pad]
+    set ::at(loads.ring) [list [expr {$::loads_x + 5.63}] $::stage2_y li]
+}
+
+# Second-stage inputs in a well of their own, which is tail2, two fingers each around a shared
+# drain. The drains turn under the shift pair to the diode loads' gate strips, the highest point of
+# those nodes.
+proc shift_pair {} {
+    row [expr {$::block_x - 2.72}] $::shift_y {
+        shift_b pfet_01v8 1 0.5 outer
+        shift_a pfet_01v8 1 0.5 outer
+    } {nf 2}
+    set turn [expr {$::stage2_y + 2.61}]
+    path shift_b.middle [list [lindex $::at(shift_b.middle) 0] $turn] [list [lindex $::at(amp_a.high) 0] $turn] amp_a.high
+    path shift_a.middle [list [lindex $::at(shift_a.middle) 0] $turn] [list [lindex $::at(amp_b.high) 0] $turn] amp_b.high
+
+    # Each pair of gate strips is joined, and contacted where a drain of the input pair on the
+    # same node comes down, since two contacts side by side would be too close.
+    foreach name {shift_b shift_a} node {inm4.right inp4.right} {
+        lassign $::at($name.high) x0 y
+        set x [lindex $::at($node) 0]
+        hwire m1 $y $x0 [expr {max($x + 0.13, [lindex $::at($name.high2) 0])}] 0.23
+        set ::at($name.gate) [list $x $y m1]
+    }
+
+    # tail2 rises from the ring between two fingers of the input pair
+    set ::at(rail.tail2) [list [lindex $::at(shift_a.east) 0] $::shift_y m1]
+}
+
+# A cross-coupled pair of a stage: each device's gate from the other side's node, one link under
+# the gate strips at the height of the pads and the other over the row.
+proc cross {near_a far_a near_b far_b over} {
+    lassign $::at($near_a) x0 y0
+    lassign $::at($far_b) x1 y1
+    path $near_a [list $x1 $y0] $far_b
+    lassign $::at($near_b) x2 y2
+    lassign $::at($far_a) x3 y3
+    path $near_b [list $x2 $over] [list $x3 $over] $far_a
+}
+
+# Diode loads with their boost devices, and the gain devices that they drive. The a side is on the
+# left in every stage, so that the b side's latch node ends next to the output group.
+proc second_stage {} {
+    row [expr {$::block_x - 7.24}] $::stage2_y {
+        gain_a nfet_01v8_lvt 1 0.5 left
+        amp_a nfet_01v8_lvt 1 1 left
+        boost_a nfet_01v8_lvt 0.6 1 right
+        boost_b nfet_01v8_lvt 0.6 1 left
+        amp_b nfet_01v8_lvt 1 1 right
+        gain_b nfet_01v8_lvt 1 0.5 right
+    }
+    diode amp_a right
+    diode amp_b left
+    hwire m1 [lindex $::at(amp_a.high) 1] [lindex $::at(gain_a.high) 0] [lindex $::at(amp_a.high) 0] 0.23
+    hwire m1 [lindex $::at(amp_b.high) 1] [lindex $::at(amp_b.high) 0] [lindex $::at(gain_b.high) 0] 0.23
+    join_pads amp_a.right boost_a.left
+    join_pads boost_b.right amp_b.left
+    cross boost_a.left boost_a.high boost_b.right boost_b.high [expr {$::stage2_y + 2.1}]
+
+    # rail out to the loads' ring and to VSS
+    set ::at(rail.vss.stage2) [list $::vss_spine $::stage2_y m1]
+    hwire m1 $::stage2_y [expr {[lindex $::at(loads.ring) 0] - 0.2}] $::vss_spine 0.23
+    pad mcon {*}[point loads.ring] 0.17 0.17
+}
+
+# mid diodes with their boost devices, and the steering devices of the latch
+proc third_stage {} {
+    row [expr {$::block_x - 6.54}] $::stage3_y {
+        steer_a pfet_01v8_lvt 0.5 0.35 right
+        mid_a pfet_01v8_lvt 1 0.5 left
+        midboost_a pfet_01v8_lvt 0.6 0.5 right
+        midboost_b pfet_01v8_lvt 0.6 0.5 left
+        mid_b pfet_01v8_lvt 1 0.5 right
+        steer_b pfet_01v8_lvt 0.5 0.35 left
+    }
+    diode mid_a right
+    diode mid_b left
+    join_pads mid_a.right midboost_a.left
+    join_pads midboost_b.right mid_b.left
+    cross midboost_a.left midboost_a.high mid_b.left midboost_b.high [expr {$::stage3_y + 2.05}]
+
+    # steering gates from the mid nodes, turning between the rings, and the gain drains down to them
+    foreach steer {steer_a steer_b} mid {mid_a mid_b} gain {gain_a.right gain_b.left} {
+        lassign $::at($steer.high) x0 y0
+        lassign $::at($mid.high) x1 y1
+        set drain [lindex $::at($gain) 0]
+        set turn [expr {($x0 + $x1) / 2.0 + ($x1 > $x0 ? 0.235 : -0.235)}]
+        hwire m1 $y0 $drain $turn 0.23
+        vwire m1 $turn $y0 $y1 0.23
+        hwire m1 $y1 $turn $x1 0.23
+        path $gain [list $drain $y0]
+        stack $drain $y0 m1 m2 flat
+    }
+}
+
+# latch diodes and cross devices, the latch nodes from the steering drains
+proc latch_stage {} {
+    row [expr {$::block_x - 3.61}] $::stage4_y {
+        diode_a nfet_01v8 0.6 0.15 left
+        cross_a nfet_01v8 0.42 0.15 right
+        cross_b nfet_01v8 0.42 0.15 left
+        diode_b nfet_01v8 0.6 0.15 right
+    }
+    diode diode_a right
+    diode diode_b left
+    join_pads diode_a.right cross_a.left
+    join_pads cross_b.right diode_b.left
+    lassign $::at(cross_a.left) x y
+    set ::at(cross_a.link) [list $x [expr {$::stage4_y + 0.6}] pad]
+    cross cross_a.link cross_a.high diode_b.left cross_b.high [expr {$::stage4_y + 1.75}]
+
+    foreach steer {steer_a.left steer_b.right} diode {diode_a diode_b} {
+        set y [lindex $::at($diode.high) 1]
+        set drain [lindex $::at($steer) 0]
+        hwire m1 $y $drain [lindex $::at($diode.high) 0] 0.23
+        path $steer [list $drain $y]
+        stack $drain $y m1 m2 flat
+    }
+}
+
+# Output group right of the stages: the mirror and pull devices over their sense devices, then the
+# inverters with the hold switches that they drive, a row of pfets over the inverters' n halves.
+# Drive and outb are the slowest nodes of the chain, because small devices drive them, so they are
+# kept to a few microns of metal1. The pfets of that row are aligned at the top, take their gates
+# from the lower strip and their sources up to a rail along the top, which leaves the gap between
+# the rows free for the gate links.
+proc output_stage {} {
+    row $::output_x $::stage3_y {
+        mirror pfet_01v8_lvt 1 0.5 outer
+        pull pfet_01v8_lvt 1 0.5 outer
+    } {nf 2}
+    row [expr {[lindex $::at(pull.east) 0] - 3.46}] $::stage4_y {
+        sense_b nfet_01v8 0.6 0.3 right
+    }
+    row [lindex $::at(sense_b.east) 0] $::stage4_y {
+        sense_a nfet_01v8 0.6 0.3 west
+    } {topc 0}
+
+    # two fingers each, drains shared between them; the mirror's gates and drain joined over its pads
+    lassign $::at(mirror.high) x0 y
+    lassign $::at(mirror.middle) x1 y1
+    hwire m1 $y $x0 [lindex $::at(pull.high2) 0] 0.23
+    vwire m1 $x1 $y1 $y 0.23
+    set gap [expr {$::stage3_y - 0.45}]
+    path sense_b.left [list [lindex $::at(sense_b.left) 0] $gap] [list $x1 $gap] mirror.middle
+
+    # inverters and hold switches, tops aligned; COMP's pair apart from the outb group
+    set top [expr {$::stage3_y + 2.31}]
+    set x [expr {[lindex $::at(pull.east) 0] + 0.45}]
+    foreach {name model w space} {
+        invp pfet_01v8 0.42 0 neut_b pfet_01v8_lvt 0.42 0 hold_b pfet_01v8_lvt 0.42 0
+        outp pfet_01v8 1 0.45 hold_a pfet_01v8_lvt 0.42 0.45 neut_a pfet_01v8_lvt 0.42 0
+    } {
+        set l [expr {[string match *lvt $model] ? 0.35 : 0.15}]
+        set x [expr {$x + $space}]
+        set y [expr {$top - $w - 1.31}]
+        device $name $model $w $l $x $y {topc 0}
+        pad mcon [expr {$x + ($l + 1.43) / 2.0}] $top 0.17 0.17
+        set x [expr {$x + $l + 1.43}]
+    }
+    set first [lindex $::at(invp.west) 0]
+    rect nwell [expr {$first - 0.265}] [expr {$::stage3_y - 0.265}] [expr {$x + 0.265}] [expr {$top + 0.265}]
+    foreach name {invp outp} {
+        lassign $::at($name.left) x0 y0
+        rect m1 [expr {$x0 - 0.115}] $y0 [expr {$x0 + 0.115}] $top
+    }
+    row $first $::stage4_y {
+        invn nfet_01v8 0.42 0.15 left
+    }
+    row [lindex $::at(outp.west) 0] $::stage4_y {
+        outn nfet_01v8 0.5 0.15 left
+    }
+    foreach name {invp outp invn outn} {escape $name.right $name.east}
+    join_pads neut_b.left neut_b.right
+    join_pads neut_a.left neut_a.right
+
+    # rails: the third stage's along the bottom up to the pull device, then up to the top one
+    set edge $::output_x
+    hwire m1 $::stage3_y [lindex $::at(steer_b.east) 0] [lindex $::at(pull.east) 0] 0.23
+    hwire m1 $top $edge $::vdd_spine 0.23
+    path [list $edge $::stage3_y] [list $edge $top]
+    stack $edge $::stage3_y m1 m2 flat
+    stack $edge $top m1 m2 flat
+    rect nwell [lindex $::at(steer_b.east) 0] [expr {$::stage3_y - 0.265}] $::output_x [expr {$::stage3_y + 2.575}]
+    hwire m1 $::stage4_y [lindex $::at(diode_b.east) 0] $::vss_spine 0.23
+    set ::at(rail.vdd.stage3) [list $::vdd_spine $top m1]
+    set ::at(rail.vss.stage4) [list $::vss_spine $::stage4_y m1]
+
+    # latch nodes: latch_b along the gate strips, latch_a over the latch stage on metal3
+    lassign $::at(diode_b.high) x0 y
+    hwire m1 $y $x0 [lindex $::at(sense_b.high) 0] 0.23
+    lassign $::at(diode_a.high) x0 y0
+    lassign $::at(sense_a.low) x1 y1
+    stack $x0 $y0 m1 m3 flat
+    stack $x1 $y1 m1 m3 flat
+    rect m3 [expr {$x0 - 0.15}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] [expr {$y0 + 0.15}]
+    rect m3 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x1 + 0.15}] [expr {$y0 + 0.15}]
+
+    # drive: pull and sense_a to the inverters' gates, which face each other across the gap
+    lassign $::at(invp.low) gate y0
+    lassign $::at(invn.high) - y1
+    path pull.middle [list $gate [lindex $::at(pull.middle) 1]] invp.low
+    hwire m1 $y1 [lindex $::at(sense_a.right) 0] $gate 0.23
+    vwire m1 $gate $y1 $y0 0.23
+
+    # outb: the p inverter's drain along the gate strips of its hold switches and down to the output
+    # pair's gates, the n inverter's drain along the gate strips of the lower row
+    lassign $::at(invp.right.out) x0 y0
+    lassign $::at(hold_b.low) - y
+    set step [expr {([lindex $::at(hold_b.east) 0] + [lindex $::at(outp.west) 0]) / 2.0}]
+    lassign $::at(outp.low) gate y2
+    lassign $::at(outn.high) - y3
+    vwire m1 $x0 $y $y0 0.23
+    hwire m1 $y $x0 $step 0.23
+    vwire m1 $step $y2 $y 0.23
+    hwire m1 $y2 $step $gate 0.23
+    vwire m1 $gate $y3 $y2 0.23
+    lassign $::at(invn.right.out) x1 y1
+    vwire m1 $x1 $y1 $y3 0.23
+    hwire m1 $y3 $x1 $gate 0.23
+
+    # COMP: drains, along its hold switches' gate strips, and down to its track on metal3
+    lassign $::at(outp.right.out) x0 y0
+    lassign $::at(outn.right.out) - y1
+    vwire m1 $x0 $y1 $y0 0.23
+    hwire m1 $y $x0 [lindex $::at(neut_a.low) 0] 0.23
+    stack $x0 $y0 m1 m3
+    vwire m3 $x0 [expr {$::comp_y - 0.17}] [expr {$y0 + 0.15}] 0.3
+}
+
+# comparator lanes; VDD comes down its spine at the right edge to the integrator's track
+proc comparator_channel {} {
+    set ::at(vdd.spine) [list $::vdd_spine $::vdd_y m3]
+
+    net sense [lane 1] 0.4 inp1.high inp2.high inp3.high inp4.high $::sense_end
+    net VRAMP [lane 2] 0.4 0 inm1.high inm2.high inm3.high inm4.high
+    net tail [lane 3] 0.4 inp1.right inm1.right inm2.right inp2.right inp3.left inm3.left inm4.left inp4.left \
+        tail1.right tail2.left tail3.right tail4.left
+    net tail2 [lane 4] 0.4 tail5.right tail6.left rail.tail2
+    net VDD [lane 5] 0.6 dummy1.west tail6.east hyst3.east vdd.spine
+    net VBCMP [lane 6] 0.4 0 tail1.high tail2.high tail3.high tail4.high tail5.high tail6.high hyst3.low
+
+    net pre_a [lane 7] 0.4 inp1.left inp2.left inp3.right inp4.right loads.a shift_a.gate neut_b.left hold_a.right
+    net pre_b [lane 8] 0.4 inm1.left inm2.left inm3.right inm4.right loads.b shift_b.gate hold_b.right neut_a.right
+    net hyst [lane 9] 0.4 hold_b.left hold_a.left hyst3.right
+}
+
+proc comparator {} {
+    input_pair
+    tails
+    hysteresis
+    loads
+    second_stage
+    shift_pair
+    third_stage
+    latch_stage
+    output_stage
+    comparator_channel
+}
+
+proc core {} {
+    load core -force
     switches
     logic_row
     delay_devices
+    comparator
     channel
     mim_array
-    gds write build/layout/integrator
+    gds write build/layout/core
 }
 
 drc off
 gds readonly true
 gds rescale false
 gds read $cells_gds
-if {[catch integrator problem]} {
+if {[catch core problem]} {
     puts stderr "layout: $problem"
     exit 1
 }

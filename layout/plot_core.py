@@ -1,7 +1,6 @@
 """Draws doc/plots/core_layout.png from the layout that make layout builds.
 
-Usage: $PYTHON_EXE layout/plot_core.py [GDS]; without GDS it takes build/layout/core.gds, or the
-integrator alone while the core is not drawn yet.
+Usage: $PYTHON_EXE layout/plot_core.py [GDS]; without GDS it takes build/layout/core.gds.
 """
 
 import os
@@ -12,7 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-WIDTH = 640
+WIDTH = 480
 
 # layer/datatype pairs drawn: wells, diffusion, poly, li1, metal1 to metal4 and the MIM
 MIM = (89, 44)
@@ -20,11 +19,10 @@ SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (
 
 
 def built_layout():
-    for name in ("core.gds", "integrator.gds"):
-        path = ROOT / "build" / "layout" / name
-        if path.exists():
-            return path
-    sys.exit("no layout in build/layout: run make layout first")
+    path = ROOT / "build" / "layout" / "core.gds"
+    if not path.exists():
+        sys.exit("no layout in build/layout: run make layout first")
+    return path
 
 
 def main(argv):

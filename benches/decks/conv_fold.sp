@@ -12,7 +12,7 @@ Xbias vdd 0 ibias_pin 0 vbn vbp vbota vbcmp vref bias
 
 * the gm stage output, a current with its own capacitance and a high shunt
 Isource 0 source {current}
-Csource source 0 75f
+Csource source 0 90f
 Rsource source 0 100g
 Vmeter source inject_in 0
 Xinject vdd 0 inject_in x vref vbota bdi
