@@ -7,9 +7,9 @@ LOGIC_SOURCES := rtl/regfold_logic.sv
 COSIM_SOURCES := $(LOGIC_SOURCES) tb/regfold_cosim.sv
 TESTBENCH_SOURCES := $(LOGIC_SOURCES) tb/regfold_logic_tb.sv
 
-.PHONY: all logic conv sim test unit signoff pending crossings records clean
+.PHONY: all logic layout conv sim test unit signoff pending crossings records clean
 
-all: $(BUILD)/cosim/regfold_cosim $(BUILD)/logic/regfold_logic_tb
+all: $(BUILD)/cosim/regfold_cosim $(BUILD)/logic/regfold_logic_tb layout
 
 $(BUILD)/cosim/regfold_cosim: $(COSIM_SOURCES)
 	mkdir -p $(@D)
@@ -52,7 +52,6 @@ signoff: all
 test: all unit pending signoff
 
 # the drawn core, from the kit's device generators and standard cells
-.PHONY: layout
 layout:
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \

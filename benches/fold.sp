@@ -70,10 +70,12 @@ Xprobe_high xcore_high.sense vramp_high step_probe
 Vtrip_fast trip_fast_src 0 pwl(0 0.496 {high_end} 0.5072)
 Rtrip_fast trip_fast_src trip_fast 1k
 Xtrip_fast vdd 0 trip_fast vramp_trip vbcmp trip_fast_out comparator
+Xtrip_fast_wires 0 trip_fast vramp_trip xtrip_fast.tail xtrip_fast.pre_a xtrip_fast.pre_b xtrip_fast.hyst xtrip_fast.tail2 xtrip_fast.amp_a xtrip_fast.amp_b xtrip_fast.mid_a xtrip_fast.mid_b xtrip_fast.latch_a xtrip_fast.latch_b xtrip_fast.mirror xtrip_fast.drive xtrip_fast.outb trip_fast_out comparator_wires
 Xtrip_fast_load trip_fast_out vdd 0 0 vdd vdd trip_fast_load sky130_fd_sc_hd__and2_1
 Vtrip_slow trip_slow_src 0 pwl(0 0.497 620u 0.505)
 Rtrip_slow trip_slow_src trip_slow 1k
 Xtrip_slow vdd 0 trip_slow vramp_trip vbcmp trip_slow_out comparator
+Xtrip_slow_wires 0 trip_slow vramp_trip xtrip_slow.tail xtrip_slow.pre_a xtrip_slow.pre_b xtrip_slow.hyst xtrip_slow.tail2 xtrip_slow.amp_a xtrip_slow.amp_b xtrip_slow.mid_a xtrip_slow.mid_b xtrip_slow.latch_a xtrip_slow.latch_b xtrip_slow.mirror xtrip_slow.drive xtrip_slow.outb trip_slow_out comparator_wires
 Xtrip_slow_load trip_slow_out vdd 0 0 vdd vdd trip_slow_load sky130_fd_sc_hd__and2_1
 
 .control

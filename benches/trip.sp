@@ -35,15 +35,14 @@ Xhold_p level hold_n plate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.
 Xplate plate 0 sky130_fd_pr__cap_mim_m3_1 w=44.42 l=44.42
 Xsense_n plate vdd sense 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsense_p plate 0 sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Csense sense 0 2.2f
 
 * VRAMP through 1 kOhm
 Rramp ramp_src inm 1k
 
-* comparator with the core's load, one and2_1 input and its wiring
+* comparator with the core's load, one and2_1 input, and the wiring of the drawn core
 Xdut vdd 0 sense inm vbcmp out comparator
+Xdut_wires 0 sense inm xdut.tail xdut.pre_a xdut.pre_b xdut.hyst xdut.tail2 xdut.amp_a xdut.amp_b xdut.mid_a xdut.mid_b xdut.latch_a xdut.latch_b xdut.mirror xdut.drive xdut.outb out comparator_wires
 Xgate out vdd 0 0 vdd vdd gate sky130_fd_sc_hd__and2_1
-Cout out 0 5f
 
 .control
 set num_threads=1

@@ -87,5 +87,4 @@ Xinvn outb drive VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 Xoutp OUT outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoutn OUT outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-Xwires VSS INP INM tail pre_a pre_b hyst tail2 amp_a amp_b mid_a mid_b latch_a latch_b mirror drive outb OUT comparator_wires
 .ends comparator

@@ -129,5 +129,4 @@ Xdrive_reset2 reset2_n VSS VSS VDD VDD reset2 sky130_fd_sc_hd__inv_1
 
 Xdrive_dump run run_late VSS VSS VDD VDD dump sky130_fd_sc_hd__nor2_1
 
-Xwires VSS X SENSE plate1 plate2 integrate1 integrate2 sense1 sense2 reset1 reset2 dump integrator_wires
 .ends integrator

@@ -26,10 +26,10 @@ Cplate plate 0 0.2p
 Xswitch plate aux inp 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 Xdut vdd 0 inp inm vbcmp out comparator
+Xdut_wires 0 inp inm xdut.tail xdut.pre_a xdut.pre_b xdut.hyst xdut.tail2 xdut.amp_a xdut.amp_b xdut.mid_a xdut.mid_b xdut.latch_a xdut.latch_b xdut.mirror xdut.drive xdut.outb out comparator_wires
 
 * kit inverter load
 Xload out 0 0 aux aux outb sky130_fd_sc_hd__inv_1
-Cload out 0 5f
 
 .control
 set num_threads=1
