@@ -1,4 +1,5 @@
 SIGNOFF_CONFIG := signoff/regfold.toml
+CORE_CONFIG := signoff/core.toml
 BUILD := build
 PYTHON ?= python3
 CORNER ?= tt
@@ -37,7 +38,7 @@ crossings: all
 # whole-channel runs outside CI: range ends, a change of range, the analog frame under both integration methods
 records: all
 	signoff sim benches/records.toml conv_narrow_p15 conv_narrow_m15 conv_wide_p60 conv_wide_m60 \
-		conv_range_change frame_trap frame_gear --corner tt -j 4
+		conv_wide_zero conv_range_change frame_trap frame_gear --corner tt -j 4
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -46,8 +47,12 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# both configurations run, and either one failing fails the target
 signoff: all
-	signoff run $(SIGNOFF_CONFIG)
+	status=0; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
 test: all unit pending signoff
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import regfold_model as model  # noqa: E402
-from model.spice_io import SimulationError, read_figures, run_deck, signoff_environment  # noqa: E402
+from model.spice_io import SimulationError, read_figures, run_command, run_deck, signoff_environment  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 PERIOD = model.CLOCK_PERIOD
@@ -68,10 +68,10 @@ def channel_parameters(supply, vin, wide):
 
     # three and a half folds, then a hold
     stop = 6e-6 + 3.5 * 4e-12 * 0.5 / current
-    timing = {"current": current, "half": supply / 2, "t_stop": stop, "t_hold1": stop + 10e-6,
-              "t_hold2": stop + 60e-6, "t_end": stop + 70e-6}
+    timing = {"vin": vin, "wide_level": wide * supply, "half": supply / 2, "t_stop": stop,
+              "t_hold1": stop + 10e-6, "t_hold2": stop + 60e-6, "t_end": stop + 70e-6}
     fold = read_figures(run_deck(DECKS / "conv_fold.sp", f"fold_{wide}", timing), [
-        "cap_total_pf", "cap_carry_ff", "vpeak", "injected_na", "leak_pa", "hold_step_mv"])
+        "cap1_total_pf", "cap_total_pf", "cap_carry_ff", "vpeak", "injected_na", "leak_pa", "hold_step_mv"])
     # the residue trip bench: held residue minus VRAMP at each level, and the rising fold trip
     names = [f"trip_{name}_mv" for name in TRIP_LEVELS]
     trip = read_figures(run_deck(ROOT / "benches" / "trip.sp", "trip"), ["trip_fold_mv"] + names)
@@ -82,9 +82,11 @@ def channel_parameters(supply, vin, wide):
         raise SimulationError(f"the fold peak {vpeak} V lies below the static trip {v_trip} V")
     c_total = fold["cap_total_pf"] * 1e-12
     slope = fold["injected_na"] * 1e-9 / c_total
+    # the current and capacitances from one transient, so that their ratio is the channel's own
     return model.Channel(
-        current=current,
-        c_total=c_total,
+        current=fold["injected_na"] * 1e-9,
+        c_total=fold["cap1_total_pf"] * 1e-12,
+        c_total_2=c_total,
         c_carry=fold["cap_carry_ff"] * 1e-15,
         v_trip=v_trip,
         delay=max(overshoot, 0.0) / slope,
@@ -130,8 +132,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

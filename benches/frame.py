@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import regfold_model as model  # noqa: E402
 from model.gray import fold_steps, read_fold_waveform  # noqa: E402
-from model.spice_io import SimulationError, read_table, run_deck, signoff_environment  # noqa: E402
+from model.spice_io import SimulationError, read_table, run_command, run_deck, signoff_environment  # noqa: E402
 
 PERIOD = model.CLOCK_PERIOD
 OPTIONS = {
@@ -21,7 +21,8 @@ OPTIONS = {
     "trap": ".options method=trap",
 }
 FOLDS = "v(folds2) v(folds1) v(folds0)"
-CLOCKS = "v(comp) v(xchannel.xcore.xintegrator.count_clock)"
+# the count clock by its name in the extracted core, which benches/records.toml simulates
+CLOCKS = "v(comp) v(xchannel.xcore.xintegrator_count_clock)"
 
 
 def main():
@@ -51,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

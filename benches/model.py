@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import regfold_model as model  # noqa: E402
-from model.spice_io import SimulationError, read_figures, read_table, run_deck, signoff_environment  # noqa: E402
+from model.spice_io import SimulationError, read_figures, read_table, run_command, run_deck, signoff_environment  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 CAPACITANCE = 4e-12
@@ -71,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

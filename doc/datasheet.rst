@@ -95,8 +95,9 @@ current stops folding and reads code 0 with UNDER.
 Performance
 -----------
 
-Figures are on the schematic with estimated wire loads, from the named benches at each corner (tt: 1.8 V,
-27 C; ss: 1.62 V, -40 C, common mode +50 mV; ff: 1.98 V, 125 C, common mode -50 mV).
+The figures come from the named benches at each corner (tt: 1.8 V, 27 C; ss: 1.62 V, -40 C, common mode
++50 mV; ff: 1.98 V, 125 C, common mode -50 mV), with the core simulated from its extracted layout and the
+other blocks on their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -107,45 +108,58 @@ Figures are on the schematic with estimated wire loads, from the named benches a
      - ff
      - Bench
    * - Gm, narrow range
-     - 3.99 uS
-     - 3.77 uS
-     - 4.09 uS
+     - 4.00 uS
+     - 3.67 uS
+     - 4.19 uS
      - gm
    * - Range gain ratio
-     - 3.9996
-     - 4.0006
-     - 3.9894
+     - 3.8725
+     - 3.8895
+     - 3.8403
      - gm
    * - Integrator current at 0 V
      - 72.1 nA
-     - 65.8 nA
-     - 79.2 nA
-     - conv
+     - 61.6 nA
+     - 83.1 nA
+     - model
    * - Raw result at 0 V
-     - 2295
-     - 1866
-     - 2848
+     - 2276
+     - 1730
+     - 2969
      - conv
    * - Charge lost per fold at 136 nA
-     - 0.110%
-     - 0.147%
-     - 0.134%
+     - 0.131%
+     - 0.128%
+     - 0.160%
      - fold
    * - Power over a frame
-     - 25.9 uW
-     - 18.6 uW
-     - 32.2 uW
+     - 42.7 uW
+     - 33.2 uW
+     - 54.2 uW
      - conv
-   * - Input-referred noise, narrow range (estimate)
-     - 4.74 uVrms
-     - 4.69 uVrms
-     - 5.18 uVrms
+   * - Input-referred noise, narrow range, 0 V (estimate)
+     - 3.83 uVrms
+     - 3.63 uVrms
+     - 4.30 uVrms
+     - model
+   * - Input-referred noise, narrow range, +16 mV (estimate)
+     - 4.17 uVrms
+     - 3.87 uVrms
+     - 4.77 uVrms
      - model
    * - Input offset sigma before trim (30 samples)
-     - 0.83 mV
-     -
-     -
+     - 0.85 mV
+     - 0.95 mV
+     - 0.79 mV
      - offset
+   * - Comparator hysteresis at the fold threshold
+     - 1.07 mV
+     - 0.97 mV
+     - 1.21 mV
+     - trip
+
+The drawn core measures 221.3 x 139.9 um. Its fold loss on the extracted netlist is 0.131% at tt,
+0.128% at ss, 0.160% at ff and 0.151% with slow transistors and low capacitors.
 
 The raw result at 0 V moves with I0 and the capacitor corners. The trim DAC and search that set it to mid
 scale are not built yet, and neither is the INL sweep.
@@ -153,4 +167,6 @@ scale are not built yet, and neither is the INL sweep.
 Noise is an estimate, because ngspice devices are silent in transient and ngspice has no periodic noise
 analysis. It is the ``.noise`` spectrum of the Gm stage with the injection cell, input-referred and
 weighted by the 1 ms window from 1 Hz, plus the kTC noise of the capacitor resets and the comparator's
-input noise at every fold decision.
+input noise at the fold decisions. The comparator's noise below the fold rate shifts every fold's
+threshold alike, so it is weighted through the window and scaled to the input by I/(Gm Vth). The rest
+adds over the decisions as independent samples.

@@ -57,6 +57,58 @@ Control-language values across analyses
    visible after the next analysis. Values are read from vectors and carried across analyses with
    ``set``.
 
+N tails out of room at the low common mode
+   At ss, -40 C and 1.62 V with the input common mode 50 mV low, the N pair's sources sat near 0.29 V
+   and the three-high N tail stacks ran out of room: the gm bench read a wide end-point error of
+   31.8 LSB, a narrow one of 8.4 LSB and 91 nA on X at 0 V (``--at vcm_offset=-0.05``). The N tails are
+   now two-high stacks at twice the width with 170 mV of degeneration, and the N pair's well is biased
+   from its own diode (VWN), slightly forward at the cold corner (0.67 V at ss, -40 C), which lowers the
+   pair's threshold. The same case reads 0.47 LSB narrow and 0.75 LSB wide from the best-fit line
+   (row ``gm_fit_narrow`` and ``gm_fit_wide``).
+
+N pair drain room at the high common mode
+   At ff, 125 C with the common mode 50 mV high the N pair's sources sat near 0.74 V, and VREF at
+   0.878 V left the pair no drain room: 2.0 LSB narrow and 3.4 LSB wide (gm bench,
+   ``--at vcm_offset=0.05``). VREF is now half the supply from two equal long NMOS stacks (0.81, 0.90
+   and 0.99 V at ss, tt and ff), and VWN is reverse biased when hot (0.39 V at ff, 125 C). The case
+   reads 0.31 LSB narrow and 0.81 LSB wide.
+
+N pair junctions forward at the hot, low supply crossing
+   The first VWN sat at 0.47 V at ff, 125 C and 1.62 V, where the N pair's sources are lowest, so the
+   source junctions to the well conducted 3 to 230 pA along the transfer and the wide fit read
+   1.53 LSB (gm bench at the crossing ``ff_low_supply``). A weaker VWN diode brought it to 1.22 LSB;
+   VREF at 0.72 V and 16 nA more standing current read 1.37 LSB each. The Gm stage as committed reads
+   0.98 LSB there (``make crossings``), within the Gm stage's 1 LSB share with little to spare. Which of
+   the later changes moved it from 1.22 LSB was not traced.
+
+Injection loop gain at 8 nA when hot
+   At ff, 125 C the bdi loop gain at 8 nA was 27 dB. A longer injection device (w = 2, l = 4) was tried
+   first: its gate fell to 0.09 V at ss, which put the OTA's load in triode and let OUTA move by 3.6 mV.
+   The OTA's input pair is now w = 2, l = 8 with its well on VDD, and the loop gain at 8 nA at ff reads
+   37.7 dB (bdi bench). The phase margin reads 70.1 to 71.9 degrees at 8 nA and 85.1 to 87.1 at 136 nA
+   over tt, ss and ff.
+
+Short reference resistor lost to its contact heads
+   A short poly reference resistor lost about 4% of its value to the resistance of its contact heads,
+   which moved I0 by 18 nA. The reference resistors are ten long units in parallel.
+
+P reference noise
+   The Gm stage's P reference at one tail's current gave 2.7 uVrms of the Gm stage's noise at ff. It now
+   runs at 5 uA, five tails, which gives 1.35 uVrms and costs about 8 uW, most of the rise in the
+   channel's power from 33.7 to 42.3 uW at tt (conversion bench).
+
+OUTB dry under mismatch
+   OUTB carried one I0 and gave up 60.3 of its 65.8 nA at +16 mV at ss, so in three of 30 mismatch
+   samples the B injection lost regulation and the upper half of the transfer came out 75 to 83 LSB
+   short. A second I0 unit now feeds OUTB alone, which is dumped and sets no figure: 58.3 to 73.4 nA in
+   30 samples at ss (outb bench, row ``outb_current_samples``).
+
+Slow, low resistor crossing clips before trim
+   At ss with low resistors and capacitors (``ss_low_rc``) the untrimmed I0 is 62.7 nA against a signal
+   swing of 74.6 nA, so the transfer clips and the gm fit reads 275 LSB narrow and 280 LSB wide. With
+   20 nA into OUTA from a bench source standing in for the offset trim it reads 0.29 and 0.94 LSB. The
+   case stands in ``signoff/pending`` until the trim DAC is built.
+
 Comparator
 ----------
 
@@ -97,6 +149,49 @@ Scratch runs differed from signoff's
    Plain ngspice runs of a deck that signoff generated gave other figures (ff preamp gain 4.10 against
    3.78), because signoff's start-up file sets the hsa compatibility mode, ``ng_nomodcheck`` and
    ``norefvalue``. Scratch runs point ``SPICE_USERINIT_DIR`` at a folder with the same start-up file.
+
+Residue trip bent by a triode input pair
+   At ff the comparator tripped 20.5 mV early on the falling ramp at a 0.25 V residue, against -0.5 mV
+   at the 0.5 V threshold. The first stage's diode loads held its drains near 0.45 V, and at ff, 125 C
+   the PMOS pair's source-gate voltage of about 0.12 V put it in triode for inputs below about 0.33 V,
+   where the first stage lost its gain and the later stages' offset reached the input. Poly loads of
+   133 kOhm now hold the drains near 0.27 V and a level-shifting PMOS second stage follows. The trip
+   bench reads spreads of tens of microvolts over 0.02 to 0.48 V at every corner (row
+   ``trip_spread``).
+
+Flicker from the first stage's diode loads
+   The comparator's 18 uV/rtHz at 1 Hz came from the first stage's LVT diode loads of 1 um², not from
+   its input pair. The poly loads add no flicker noise, and the comparator deck reads 6.8 uV/rtHz at 1 Hz
+   at tt, the rest from the second stage's devices.
+
+Input pair area against the fold loss
+   A first-stage pair of 40 um² a side, chosen for flicker, loaded SENSE with its gate and well
+   capacitance: at ss_lowcap the fold bench read 20.4 ns and 0.155%, and the empty capacitor started at
+   11.1 mV. Half the area, four units of w = 5, l = 1 a side, reads 18.3 ns, 0.141% and 7.6 mV on the
+   schematic. Second-stage inputs of 2/0.5 in place of 4/1 took the 34 mV/us delay at ss from 16.6 to
+   14.4 ns (comparator deck).
+
+One trip comparator for every level
+   The trip deck first held one comparator copy at each level, so under mismatch it measured the copies'
+   offsets against each other (spreads of 2.4 to 18.7 mV in 30 samples). One comparator now visits every
+   level in turn, and each ramp starts 30 mV above its level and ends 30 mV below it, because an ff
+   sample with 18.8 mV of offset never tripped at 0.02 V on a shorter ramp.
+
+Drawn wiring on the output group
+   The first drawing of the comparator put 5 to 13 fF on each inner node, and the extracted core read
+   0.209% of fold loss at tt (31.1 ns), against 0.107% without the wiring. At ss_lowcap the delay moves
+   by about 1 ns per fF on the drive node, 0.5 on outb, 0.15 on the amplifier, mid and latch nodes, and
+   0.05 on the first stage's outputs. A compact redraw of the output group brought the extracted core to
+   0.1995% at ss_lowcap (26.4 ns), met with no margin. At ss, -40 C and 1.62 V both devices of the first
+   output inverter are near threshold at the switching point of the slowly rising drive node. The output
+   group was sized again on a scratch bench of the fast fold alone with the extracted wiring loads
+   (0.186% at ss_lowcap for the old group): sense devices of 1.2 um gave 0.197%, mirror devices of 1 and
+   4 um 0.208% and 0.203%, an output PMOS of 2 um 0.198%, steering switches of 1.5 um 0.180%, an LVT
+   NMOS in the first inverter 0.186%, both inverter devices in LVT 0.179%. The sense devices and the
+   first inverter in LVT with the mid stage's cross-coupled loads at 0.42 um gave 0.158%. On the
+   extracted core that group read 0.137, 0.132, 0.159 and 0.156% at tt, ss, ff and ss_lowcap (fold
+   bench of ``signoff/core.toml``), and 0.131, 0.128, 0.160 and 0.151% once that bench took its drive
+   from kit mirrors (``signoff run signoff/core.toml``).
 
 Injection
 ---------
@@ -194,6 +289,69 @@ Leakage at 125 C
 Trip ramp too fast for 8 nA
    A 0.15 mV/us ramp read a trip about 45 uV above the one the core's comparator shows on the 8 nA ramp,
    so the 8 nA crossing was never found. The static trip uses a 13 uV/us ramp.
+   The fold bench now reads the static trip from the core's own comparator at the top of the 8 nA ramp
+   (2 uV/us), where the decision delay moves the peak by well under a microvolt.
+
+Second frame ran against a ramp at zero
+   The first run of two frames across a change of WIDE crawled at the start of the second frame, with
+   COMP toggling at about 40 MHz and the fold count following it. The bench's ramp was written for one
+   frame and stayed at 0 V after the first residue window, so the second frame's fold threshold was
+   ground and every swap tripped the comparator again. The ramp is now a periodic pulse that returns to
+   0.5 V over 100 ns at the end of each frame, during the next frame's clear. A single frame is
+   unchanged.
+
+Capacitors unequal in the drawn core
+   C2's top plate runs further than C1's, so the drawn capacitors differ by 5.8 fF (4.1018 and
+   4.1076 pF at tt, conversion bench), and the fold periods alternate (28.087 and 28.124 us at tt in the
+   conversion frame). The model with one capacitor read the conversion 2 LSB off at tt. A model that
+   alternates the two capacitors read 3 LSB off: the conversion bench still took the carried
+   capacitance as C2's total less the charge of a fold that C1 had integrated, so it came out 5.8 fF
+   high and the model started each capacitor 0.7 mV too high. The fold deck now reads both capacitors
+   and the fold charge of the same capacitor from one transient, driven through the Gm stage at the
+   channel's own current, and the model alternates them fold by fold. The conversion bench reads 0, +1
+   and +1 LSB at tt, ss and ff on the extracted core.
+
+Drawn core
+----------
+
+Plate capacitance from the MIM top contacts
+   A full-cover contact on each MIM unit's top plate with metal4 straps gave 252 fF from plate1 to VSS,
+   because the metal4 over the metal3 sheet (84 aF/um²) is not shielded by the MIM top plate. Each unit
+   now takes a 1 x 4 um contact patch at the edge facing its track, the shield strips were removed, and
+   the metal3 sheet is slotted under each track: 36.7 and 42.4 fF on the two plates (extraction).
+
+Fold decision slowed by the channel wiring
+   The parity net ran 100 um and carried 40 fF, and COMP to the integrate switch's opening took 2.87 ns
+   against 1.45 ns on the schematic (fold delay 19.15 to 20.79 ns at tt). The first delay stage sits
+   left of the cell row, the clock cells next to COMP, parity beside the drivers, the flops mirrored,
+   the decision nets on the lowest tracks and the track pitch at 0.9 um: parity 23 fF, 2.53 ns.
+
+Guard rings of unequal devices
+   A 0.42/4 dump device next to a 0.42/2 switch broke licon.2 in both decks, because abutted rings of
+   different heights leave contacts too close. Devices abut only when they are the same size, and stand
+   0.45 to 0.6 um apart otherwise.
+
+Rings joined only through the well
+   Neighbouring guard rings first met only through the well beneath them. They are now joined by a
+   metal1 rail with contacts.
+
+Short gates under the metal1 minimum area
+   Metal1 pads on short gate contacts broke m1.6 (minimum area). Their metal1 is grown to the minimum
+   area.
+
+pre_a shorted to pre_b through a gate contact
+   A gate contact of the level-shifting pair shorted the first stage's two outputs, which LVS caught.
+   Each output is now contacted at its own drain.
+
+Fold bench refused on the extracted core
+   The core's analog configuration judged ``fold_loss_extracted`` as met on the schematic only, because
+   the fold bench drove X through the schematic ``bdi`` and took the static trip from two schematic
+   comparators, and a row is judged on the extracted netlist only where every cell of its deck is drawn.
+   The bench now drives X from kit pfet mirrors whose output device has the injection device's drain
+   junction, and takes the static trip from the core's own comparator at 8 nA. At tt the extracted core
+   read 0.1314% and 19.6 ns (``signoff sim signoff/core.toml fold --corner tt``) against 0.1367% and
+   20.4 ns with ``bdi`` and the separate comparators. The injection loop cannot move X within a
+   fold's 20 ns, so a mirror with the same junction loads X alike.
 
 Simulation
 ----------
@@ -246,3 +404,9 @@ Counter flops upset by loose time steps
    ``fold_gray_steps``, limit zero) at every corner, and the decks that simulate folds keep
    ``reltol=1e-4``.
 
+
+   The same two records were run again at tt on the extracted core with the comparator's LVT output group
+   (``signoff sim benches/records.toml frame_trap frame_gear --corner tt``). Trapezoidal integration at
+   the default ``reltol`` gave 36 Gray steps with one invalid, at 643.199 us, where COMP stood at 0.22 V
+   and the count clock at 7 mV, so again no clock edge reached the flop. Gear at ``reltol=1e-4`` gave 35
+   steps with none invalid. The circuit was not changed.

@@ -45,8 +45,8 @@ set stage3_y 71.99
 set stage4_y 69.6
 set output_x 31.6
 set sense_end 25.0
-set vss_spine 48.6
-set vdd_spine 49.2
+set vss_spine 48.8
+set vdd_spine 49.4
 
 # comparator lanes, metal3: over the pair (lane 1 at the height of SENSE), under it, and over the
 # hold switches
@@ -869,8 +869,8 @@ proc third_stage {} {
     row [expr {$::block_x - 6.54}] $::stage3_y {
         steer_a pfet_01v8_lvt 0.5 0.35 right
         mid_a pfet_01v8_lvt 1 0.5 left
-        midboost_a pfet_01v8_lvt 0.6 0.5 right
-        midboost_b pfet_01v8_lvt 0.6 0.5 left
+        midboost_a pfet_01v8_lvt 0.42 0.5 right
+        midboost_b pfet_01v8_lvt 0.42 0.5 left
         mid_b pfet_01v8_lvt 1 0.5 right
         steer_b pfet_01v8_lvt 0.5 0.35 left
     }
@@ -931,10 +931,10 @@ proc output_stage {} {
         pull pfet_01v8_lvt 1 0.5 outer
     } {nf 2}
     row [expr {[lindex $::at(pull.east) 0] - 3.46}] $::stage4_y {
-        sense_b nfet_01v8 0.6 0.3 right
+        sense_b nfet_01v8_lvt 0.42 0.3 right
     }
     row [lindex $::at(sense_b.east) 0] $::stage4_y {
-        sense_a nfet_01v8 0.6 0.3 west
+        sense_a nfet_01v8_lvt 0.42 0.3 west
     } {topc 0}
 
     # two fingers each, drains shared between them; the mirror's gates and drain joined over its pads
@@ -949,7 +949,7 @@ proc output_stage {} {
     set top [expr {$::stage3_y + 2.31}]
     set x [expr {[lindex $::at(pull.east) 0] + 0.45}]
     foreach {name model w space} {
-        invp pfet_01v8 0.42 0 neut_b pfet_01v8_lvt 0.42 0 hold_b pfet_01v8_lvt 0.42 0
+        invp pfet_01v8_lvt 0.42 0 neut_b pfet_01v8_lvt 0.42 0 hold_b pfet_01v8_lvt 0.42 0
         outp pfet_01v8 1 0.45 hold_a pfet_01v8_lvt 0.42 0.45 neut_a pfet_01v8_lvt 0.42 0
     } {
         set l [expr {[string match *lvt $model] ? 0.35 : 0.15}]
@@ -965,8 +965,9 @@ proc output_stage {} {
         lassign $::at($name.left) x0 y0
         rect m1 [expr {$x0 - 0.115}] $y0 [expr {$x0 + 0.115}] $top
     }
-    row $first $::stage4_y {
-        invn nfet_01v8 0.42 0.15 left
+    # the n inverter under the p one's gate, which is longer
+    row [expr {$first + 0.1}] $::stage4_y {
+        invn nfet_01v8_lvt 0.42 0.15 left
     }
     row [lindex $::at(outp.west) 0] $::stage4_y {
         outn nfet_01v8 0.5 0.15 left
@@ -989,7 +990,9 @@ proc output_stage {} {
 
     # latch nodes: latch_b along the gate strips, latch_a over the latch stage on metal3
     lassign $::at(diode_b.high) x0 y
-    hwire m1 $y $x0 [lindex $::at(sense_b.high) 0] 0.23
+    lassign $::at(sense_b.high) x1 y1
+    hwire m1 $y $x0 $x1 0.23
+    vwire m1 $x1 $y1 $y 0.23
     lassign $::at(diode_a.high) x0 y0
     lassign $::at(sense_a.low) x1 y1
     stack $x0 $y0 m1 m3 flat
@@ -1001,7 +1004,9 @@ proc output_stage {} {
     lassign $::at(invp.low) gate y0
     lassign $::at(invn.high) - y1
     path pull.middle [list $gate [lindex $::at(pull.middle) 1]] invp.low
-    hwire m1 $y1 [lindex $::at(sense_a.right) 0] $gate 0.23
+    lassign $::at(sense_a.right) x1 y2
+    vwire m1 $x1 $y2 $y1 0.23
+    hwire m1 $y1 $x1 $gate 0.23
     vwire m1 $gate $y1 $y0 0.23
 
     # outb: the p inverter's drain along the gate strips of its hold switches and down to the output

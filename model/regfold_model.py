@@ -21,7 +21,7 @@ class Channel:
     """Block parameters at one corner, all in SI units."""
 
     current: float          # integrator current into X
-    c_total: float          # X, active capacitor and sense node together
+    c_total: float          # X, C1 and sense node together
     c_carry: float          # part of c_total on X, carried into the empty capacitor
     v_trip: float           # static rising trip of the comparator with VRAMP at the threshold
     delay: float            # threshold crossing to swap at this current
@@ -30,10 +30,13 @@ class Channel:
     residue_offset: object = 0.0  # held residue minus VRAMP when the comparator rises on the ramp,
                                   # one value or (level, offset) pairs rising in level
     window: float = INTEGRATE_CYCLES * CLOCK_PERIOD
+    c_total_2: float = None  # the same with C2 active, when it differs from C1
 
-    @property
-    def c_fold(self):
-        return self.c_total - self.c_carry
+    def capacitance(self, fold):
+        """Total capacitance while the capacitor of the given fold (0 for the first) integrates."""
+        if fold % 2 and self.c_total_2 is not None:
+            return self.c_total_2
+        return self.c_total
 
     def offset_at(self, level):
         """Residue trip offset at a residue level, straight between the given levels."""
@@ -64,32 +67,31 @@ class Result:
 def integrate_window(channel):
     """Folds swapped inside the window and the active capacitor voltage when it ends.
 
-    The first fold starts from an empty node. At every swap the full capacitor takes
-    c_fold * v_peak away, and X carries c_carry * v_peak into the empty one.
+    The first fold starts from an empty node, and C1 and C2 take turns. At every swap the full
+    capacitor takes its charge at v_peak away, and X carries c_carry * v_peak into the empty one.
     """
     net = channel.current - channel.leakage
     if net <= 0.0:
         return 0, 0.0
-    slope = net / channel.c_total
-    v_peak = channel.v_trip + slope * channel.delay
-    v_start = channel.c_carry * v_peak / channel.c_total
+    time = 0.0
+    v_start = 0.0
+    folds = 0
+    while True:
+        slope = net / channel.capacitance(folds)
+        if v_start >= channel.v_trip:
+            raise ValueError(f"the carried charge starts a capacitor at {v_start} V, above the trip")
+        swap = time + (channel.v_trip - v_start) / slope + channel.delay
+        if swap >= channel.window:
+            return folds, v_start + slope * (channel.window - time)
+        v_peak = channel.v_trip + slope * channel.delay
+        folds += 1
+        time = swap
+        v_start = channel.c_carry * v_peak / channel.capacitance(folds)
 
-    first_swap = channel.v_trip / slope + channel.delay
-    if first_swap >= channel.window:
-        return 0, slope * channel.window
 
-    period = (channel.v_trip - v_start) / slope + channel.delay
-    folds = 1 + int(math.floor((channel.window - first_swap) / period))
-    last_swap = first_swap + (folds - 1) * period
-    if last_swap >= channel.window:
-        folds -= 1
-        last_swap -= period
-    return folds, v_start + slope * (channel.window - last_swap)
-
-
-def residue_count(channel, residue):
+def residue_count(channel, residue, folds=0):
     """Samples of the falling ramp during which the comparator is high."""
-    c_hold = channel.c_fold
+    c_hold = channel.capacitance(folds) - channel.c_carry
     fine = 0
     for sample in range(RESIDUE_SAMPLES):
         held_for = (SETTLE_CYCLES + sample) * CLOCK_PERIOD
@@ -102,7 +104,7 @@ def residue_count(channel, residue):
 
 def convert(channel):
     folds, residue = integrate_window(channel)
-    fine = residue_count(channel, residue)
+    fine = residue_count(channel, residue, folds)
     counted = min(folds, FOLD_MAX)
     total = 64 * counted + fine
     raw = min(total, RAW_MAX)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -90,3 +91,12 @@ def run_deck(template, name, substitutions=None, timeout=3600):
         if marker.lower() in output.lower():
             raise SimulationError(f"{name}: ngspice reported '{marker}', see {log}")
     return output
+
+
+def run_command(main):
+    """Runs a command bench's main, turning a failed simulation or a missing figure into exit status 1."""
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -60,8 +60,9 @@ Xgain_a mid_a amp_a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.2
 Xgain_b mid_b amp_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmid_a mid_a mid_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmid_b mid_b mid_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmidboost_a mid_a mid_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xmidboost_b mid_b mid_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* cross-coupled loads at 0.42 of the diodes, less boost than the second stage for a faster mid node
+Xmidboost_a mid_a mid_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmidboost_b mid_b mid_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * latch stage
 * steer at 0.7 of the mid diodes holds the latch current down
@@ -74,16 +75,19 @@ Xcross_a latch_a latch_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 Xcross_b latch_b latch_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * differential to single ended
-* Both sense devices conduct near the trip, and the mirror branch carries most of its current while
-* OUT is high. They run at half the W/L of the latch diodes to hold that current down.
-Xsense_a drive latch_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xsense_b mirror latch_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* The sense devices are LVT, so at the latch diodes' gate voltage they carry several times the diodes'
+* current, and drive moves fast near the trip. latch_b sits near ground while OUT is low, so the extra
+* current flows only while OUT is high.
+Xsense_a drive latch_a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsense_b mirror latch_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xmirror mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpull drive mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output buffer, sized for one kit gate and its wiring
-Xinvp outb drive VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xinvn outb drive VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The first inverter is LVT. Standard devices at ss, -40 C and 1.62 V are both near threshold at the
+* switching point of the slowly rising drive node, which cost about 3 ns of fold delay there.
+Xinvp outb drive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinvn outb drive VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xoutp OUT outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoutn OUT outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -161,3 +161,19 @@ def test_residue_offset_follows_the_level():
 def test_empty_offset_table_fails():
     with pytest.raises(ValueError):
         m.convert(ideal(73.2e-9, residue_offset=[]))
+
+
+def test_capacitors_take_turns():
+    # 20 pC in the window: folds of 2 and 2.2 pC alternate, nine fit, the tenth capacitor holds the rest
+    window = m.INTEGRATE_CYCLES * m.CLOCK_PERIOD
+    current = 20e-12 / window
+    small_first = m.integrate_window(ideal(current, c_total=4e-12, c_total_2=4.4e-12))
+    assert small_first[0] == 9
+    assert small_first[1] == pytest.approx((20e-12 - 5 * 2e-12 - 4 * 2.2e-12) / 4.4e-12, rel=1e-9)
+    large_first = m.integrate_window(ideal(current, c_total=4.4e-12, c_total_2=4e-12))
+    assert large_first[0] == 9
+    assert large_first[1] == pytest.approx((20e-12 - 5 * 2.2e-12 - 4 * 2e-12) / 4e-12, rel=1e-9)
+
+
+def test_equal_capacitors_need_no_second_value():
+    assert m.convert(ideal(73.2e-9, c_total_2=4e-12)) == m.convert(ideal(73.2e-9))

@@ -1,6 +1,6 @@
 import pytest
 
-from model.spice_io import SimulationError, read_figures, read_table
+from model.spice_io import SimulationError, read_figures, read_table, run_command
 
 
 def test_reads_last_value_of_each_figure():
@@ -45,3 +45,17 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("1.0 abc\n")
     with pytest.raises(SimulationError):
         read_table(path, 2)
+
+
+def test_run_command_turns_a_failed_simulation_into_exit_status_1(capsys):
+    def main():
+        raise SimulationError("no crossing")
+
+    with pytest.raises(SystemExit) as stop:
+        run_command(main)
+    assert stop.value.code == 1
+    assert "no crossing" in capsys.readouterr().err
+
+
+def test_run_command_lets_a_clean_run_return():
+    run_command(lambda: None)

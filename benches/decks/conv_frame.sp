@@ -20,8 +20,8 @@ Vdiff_n inn_src cm {-vin/2}
 Rsource_p inp_src inp 10k
 Rsource_n inn_src inn 10k
 
-* bench ramp: threshold during integration, falls over cycles 264 to 327
-Vramp ramp_src 0 pwl(0 0.5 {ramp_start} 0.5 {ramp_end} 0 {frame_end} 0)
+* bench ramp: threshold during integration, falls over cycles 264 to 327, back to 0.5 V every frame
+Vramp ramp_src 0 pulse(0.5 0 {ramp_start} {ramp_end - ramp_start} 100n {frame_end - ramp_end} {340*period})
 Rramp ramp_src vramp 1k
 
 * bench clock and reset

@@ -1,6 +1,6 @@
 """Draws doc/plots/frame.png from the waveform that the conversion bench leaves in its run folder.
 
-Usage: python3 doc/plots/plot_frame.py build/signoff/regfold.sim.conv/spec/conv/tt
+Usage: python3 doc/plots/plot_frame.py build/signoff/regfold/spec/conv/tt
 """
 
 import sys
@@ -25,7 +25,7 @@ def main(folder):
     top.plot(time, columns["plate 2"], linewidth=0.6, label="C2 top plate")
     top.set_ylabel("V")
     top.set_xlabel("ms")
-    top.set_title("one conversion frame at tt, 0 V input (conversion bench, schematic)", fontsize=9)
+    top.set_title("one conversion frame at tt, 0 V input (conversion bench, extracted core)", fontsize=9)
     top.legend(fontsize=7, loc="upper right")
 
     window = (time > 0.3) & (time < 0.42)

@@ -16,12 +16,12 @@ Chyst hyst VSS 5.8f
 Ctail2 tail2 VSS 9.7f
 Camp_a amp_a VSS 3.8f
 Camp_b amp_b VSS 3.8f
-Cmid_a mid_a VSS 3.2f
-Cmid_b mid_b VSS 3.3f
+Cmid_a mid_a VSS 3.1f
+Cmid_b mid_b VSS 3.2f
 Clatch_a latch_a VSS 4.8f
 Clatch_b latch_b VSS 3.7f
-Cmirror mirror VSS 2.9f
-Cdrive drive VSS 1.9f
+Cmirror mirror VSS 2.8f
+Cdrive drive VSS 1.8f
 
 * output and its complement, which runs back to the hysteresis switches
 Coutb outb VSS 2.8f
