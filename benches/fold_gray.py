@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.gray import fold_steps, read_fold_waveform  # noqa: E402
-from model.spice_io import SimulationError, read_table  # noqa: E402
+from model.spice_io import SimulationError, read_table, run_command  # noqa: E402
 
 # the shortest fold in the bench is 14.8 us at 136 nA
 SHORTEST_FOLD = 1e-6
@@ -30,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

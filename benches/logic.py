@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.spice_io import SimulationError, read_figures  # noqa: E402
+from model.spice_io import SimulationError, read_figures, run_command  # noqa: E402
 
 SOURCES = ["rtl/regfold_logic.sv", "tb/regfold_logic_tb.sv"]
 
@@ -32,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)
