@@ -90,6 +90,10 @@ end
 let t_peak_a = t_open_low - 2u
 let t_peak_b = t_open_low + 20n
 meas tran vtrip max v(xcore_low.plate2) from=$&t_peak_a to=$&t_peak_b
+if vtrip < 0
+  echo "error: the peak at 8 nA was not found"
+  quit 1
+end
 meas tran i_low avg i(vmeter_low) from=10u to=$&t_open_low
 let period_8n_us = (t_open_low - t_first_low) * 1e6
 let i_low_na = i_low * 1e9

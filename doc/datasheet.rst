@@ -159,7 +159,8 @@ other blocks on their schematics with estimated wire loads.
      - trip
 
 The drawn core measures 221.3 x 139.9 um. Its fold loss on the extracted netlist is 0.131% at tt,
-0.128% at ss, 0.160% at ff and 0.151% with slow transistors and low capacitors.
+0.128% at ss, 0.160% at ff and 0.151% with slow transistors and low capacitors (fold bench of
+``signoff/core.toml``).
 
 The raw result at 0 V moves with I0 and the capacitor corners. The trim DAC and search that set it to mid
 scale are not built yet, and neither is the INL sweep.
