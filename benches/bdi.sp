@@ -25,6 +25,11 @@ Rhold x hold 1meg
 Vhold hold 0 {0.25 - iin * 1meg}
 Xinjb vdd 0 outb 0 vref vbota bdi
 
+* trim dac at code 0, its inputs through 1k
+Vtrim trim_drive 0 0
+Rtrim trim_drive trim 1k
+Xtrim vdd 0 vbn vbp trim trim trim trim trim trim outa trim_dac
+
 * loop break across the gate link of the x side injection
 * the floating source across the link equals a series voltage source of its value times the link resistance
 Ifloat xinja.ota xinja.gate dc 0 ac 0

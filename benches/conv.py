@@ -10,13 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import parameters  # noqa: E402
 from model import regfold_model as model  # noqa: E402
 from model.spice_io import SimulationError, read_figures, run_command, run_deck, signoff_environment  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 PERIOD = model.CLOCK_PERIOD
 FIRST_EDGE = 1e-6
-TRIP_LEVELS = {"0p02": 0.02, "0p10": 0.10, "0p25": 0.25, "0p40": 0.40, "0p48": 0.48}
 RESULT = re.compile(r"regfold result .*raw=(\d+) code=(\d+) over=(\d) under=(\d) folds=(\d+) fine=(\d+)")
 
 PLATE1 = "v(xchannel.xcore.plate1)"
@@ -60,40 +60,17 @@ def simulate_frames(folder, supply, vin, wide_source, frames):
 
 def channel_parameters(supply, vin, wide):
     """Block runs at this corner that give the model its parameters."""
-    current = read_figures(run_deck(DECKS / "conv_current.sp", f"current_{wide}",
-                                    {"vin": vin, "wide_level": wide * supply}),
-                           ["current_na"])["current_na"] * 1e-9
-    if current <= 0:
-        raise SimulationError(f"the integrator current at {vin} V is not positive: {current}")
-
-    # three and a half folds, then a hold
-    stop = 6e-6 + 3.5 * 4e-12 * 0.5 / current
-    timing = {"vin": vin, "wide_level": wide * supply, "half": supply / 2, "t_stop": stop,
-              "t_hold1": stop + 10e-6, "t_hold2": stop + 60e-6, "t_end": stop + 70e-6}
-    fold = read_figures(run_deck(DECKS / "conv_fold.sp", f"fold_{wide}", timing), [
-        "cap1_total_pf", "cap_total_pf", "cap_carry_ff", "vpeak", "injected_na", "leak_pa", "hold_step_mv"])
-    # the residue trip bench: held residue minus VRAMP at each level, and the rising fold trip
-    names = [f"trip_{name}_mv" for name in TRIP_LEVELS]
-    trip = read_figures(run_deck(ROOT / "benches" / "trip.sp", "trip"), ["trip_fold_mv"] + names)
-    v_trip = model.RAMP_HIGH + trip["trip_fold_mv"] * 1e-3
-    vpeak = fold["vpeak"]
-    overshoot = vpeak - v_trip
+    fold = parameters.fold_and_hold(supply, vin, wide)
+    residue_offset, fold_trip = parameters.residue_trip()
+    v_trip = model.RAMP_HIGH + fold_trip
+    overshoot = fold["vpeak"] - v_trip
     if overshoot < -1e-3:
-        raise SimulationError(f"the fold peak {vpeak} V lies below the static trip {v_trip} V")
-    c_total = fold["cap_total_pf"] * 1e-12
-    slope = fold["injected_na"] * 1e-9 / c_total
+        raise SimulationError(f"the fold peak {fold['vpeak']} V lies below the static trip {v_trip} V")
     # the current and capacitances from one transient, so that their ratio is the channel's own
-    return model.Channel(
-        current=fold["injected_na"] * 1e-9,
-        c_total=fold["cap1_total_pf"] * 1e-12,
-        c_total_2=c_total,
-        c_carry=fold["cap_carry_ff"] * 1e-15,
-        v_trip=v_trip,
-        delay=max(overshoot, 0.0) / slope,
-        leakage=fold["leak_pa"] * 1e-12,
-        hold_step=fold["hold_step_mv"] * 1e-3,
-        residue_offset=[(level, trip[f"trip_{name}_mv"] * 1e-3) for name, level in TRIP_LEVELS.items()],
-    )
+    current = fold["injected_na"] * 1e-9
+    slope = current / (fold["cap_total_pf"] * 1e-12)
+    delay = max(overshoot / slope, 1e-15)
+    return parameters.channel_at(current, fold, v_trip, [(1e-9, delay), (1e-6, delay)], residue_offset)
 
 
 def main():

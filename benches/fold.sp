@@ -18,7 +18,8 @@ Rramp_high ramp_src vramp_high 1k
 
 * X driven by kit pfet mirrors, current read in the meters
 * the output device has the junction of the injection device that drives X in the channel
-Iset_low set_low 0 8n
+* 8 nA for the first fold, 4 nA for the second from 300 us, after the first fold at every corner
+Iset_low set_low 0 pwl(0 8n 300u 8n 300.01u 4n)
 Xset_low set_low set_low vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsource_low drain_low set_low vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmeter_low drain_low x_low 0
@@ -42,7 +43,7 @@ Rintegrate_high integrate_high_src integrate_high_in 1k
 Xintegrate_high_a integrate_high_in 0 0 vdd vdd integrate_high_n sky130_fd_sc_hd__inv_1
 Xintegrate_high_b integrate_high_n 0 0 vdd vdd integrate_high sky130_fd_sc_hd__inv_2
 
-* channel at 8 nA, whose slow ramp gives the comparator's static trip
+* slow channel, whose two slow ramps give the comparator's static trip
 Xcore_low vdd 0 x_low vramp_low vbcmp integrate_low clear comp_low folds2_low folds1_low folds0_low core
 Cfolds2_low folds2_low 0 5f
 Cfolds1_low folds1_low 0 5f
@@ -76,30 +77,38 @@ let t_open_high = -1
 let t_cross_high = -1
 let t_close_high = -1
 
-* two folds at 8 nA
-tran 200n 620u
+* a fold at 8 nA, then one at 4 nA
+tran 200n 880u
 wrdata fold_gray_low.txt v(folds2_low) v(folds1_low) v(folds0_low)
 meas tran t_first_low when v(xcore_low.integrate1)=$&half fall=1
 meas tran t_open_low when v(xcore_low.integrate2)=$&half fall=1
-if t_first_low < 0 or t_open_low < 0
-  echo "error: two folds at 8 nA were not found"
+if t_first_low < 0 or t_open_low < 0 or t_first_low > 300u or t_open_low < 300u
+  echo "error: a fold at 8 nA and one at 4 nA were not found"
   quit 1
 end
 
-* at 2 uV/us the comparator's delay moves the peak by well under a microvolt, so the peak is the static trip
+* The delay at 2 mV/us still lifts the peak by some 60 uV, so the static trip is taken from the peaks
+* at 2 and 1 mV/us, straight back to no slope. That holds where the delay is the same at both slopes,
+* and the longer delay of the slower ramp leaves a few microvolts.
+let v_8n = -1
+let v_4n = -1
+let t_peak_a = t_first_low - 2u
+let t_peak_b = t_first_low + 20n
+meas tran v_8n max v(xcore_low.plate1) from=$&t_peak_a to=$&t_peak_b
 let t_peak_a = t_open_low - 2u
 let t_peak_b = t_open_low + 20n
-meas tran vtrip max v(xcore_low.plate2) from=$&t_peak_a to=$&t_peak_b
-if vtrip < 0
-  echo "error: the peak at 8 nA was not found"
+meas tran v_4n max v(xcore_low.plate2) from=$&t_peak_a to=$&t_peak_b
+if v_8n < 0 or v_4n < 0
+  echo "error: the peaks at 8 nA and 4 nA were not found"
   quit 1
 end
-meas tran i_low avg i(vmeter_low) from=10u to=$&t_open_low
-let period_8n_us = (t_open_low - t_first_low) * 1e6
+let vtrip = 2 * v_4n - v_8n
+meas tran i_low avg i(vmeter_low) from=10u to=$&t_first_low
 let i_low_na = i_low * 1e9
+let peak_8n_mv = 1000 * (v_8n - vtrip)
 set trip = $&vtrip
 echo "vtrip = $&vtrip"
-echo "period_8n_us = $&period_8n_us"
+echo "peak_8n_mv = $&peak_8n_mv"
 echo "i_low_na = $&i_low_na"
 
 * three folds at 136 nA

@@ -289,8 +289,15 @@ Leakage at 125 C
 Trip ramp too fast for 8 nA
    A 0.15 mV/us ramp read a trip about 45 uV above the one the core's comparator shows on the 8 nA ramp,
    so the 8 nA crossing was never found. The static trip uses a 13 uV/us ramp.
-   The fold bench now reads the static trip from the core's own comparator at the top of the 8 nA ramp
-   (2 uV/us), where the decision delay moves the peak by well under a microvolt.
+   The fold bench then read the static trip from the core's own comparator at the top of the 8 nA ramp,
+   on the reasoning that the decision delay moves that peak by well under a microvolt. That reasoning
+   took the ramp as 2 uV/us, where 8 nA on 4.1 pF is 2 mV/us. The model's fold-delay deck on the core's
+   schematic reads 28.8 ns at 8 nA and a peak 58 uV above the trip on a 0.2 mV/us ramp
+   (``signoff sim`` of ``benches/decks/fold_delay.sp`` at tt), so the fold loss was read about 0.01%
+   low. The slow channel now folds once at 8 nA and once at 4 nA, and the static trip is taken straight
+   back from the two peaks to no slope. On the extracted core at tt the 8 nA peak stands 30 uV above
+   that trip, and the fold loss reads 0.138% against 0.131% before
+   (``signoff sim signoff/core.toml fold --corner tt``).
 
 Second frame ran against a ramp at zero
    The first run of two frames across a change of WIDE crawled at the start of the second frame, with
@@ -310,6 +317,86 @@ Capacitors unequal in the drawn core
    and the fold charge of the same capacitor from one transient, driven through the Gm stage at the
    channel's own current, and the model alternates them fold by fold. The conversion bench reads 0, +1
    and +1 LSB at tt, ss and ff on the extracted core.
+
+Model
+-----
+
+Comparator fault hidden behind the later stages
+   The planted fault first cut only the first-stage tail of the comparator to a tenth (one 1.6 um
+   device in place of four 4 um units). The model's fold-delay deck at tt then read 20.7 ns at 136 nA
+   against 18.2 ns, and the narrow INL did not move (1.01 LSB against 1.05, best-fit line, model bench on
+   a patched copy). The first stage drives only the small gates of the level shift, so the fold delay is
+   set by the later stages, whose tail runs from the same reference. The fault now draws all six tail
+   devices at l=20 in place of l=2, so both tails carry a tenth of their current. The delay becomes
+   77.2 ns at 136 nA and 95.7 ns at 8 nA, and the narrow INL reads 4.65 LSB at tt (limit 3).
+
+INL line
+   Against the best-fit line the narrow INL at tt read 1.05 LSB, and 3.09 LSB with the comparator fault,
+   which fails the row by too little to show the fault at every corner. Against the end points it reads
+   1.36 and 4.65 LSB. The trim sets the gain from the ends of the narrow range, so INL is taken from
+   the end-point line in the model bench, the datasheet and the records. The Gm stage's own rows
+   (``gm_fit_narrow``, ``gm_fit_wide``) keep their best-fit line, because they bound that block's share
+   and no trim acts on it alone.
+
+Sawtooth at every fold
+   The INL of both ranges carries a step of about 0.75 LSB at every fold. The empty capacitor starts at
+   the carried level (7 mV at tt), and the fine count starts from zero, so the code after each fold is
+   about a quarter of an LSB wide. A residue ramp that ends at the carried level would remove the step,
+   at the cost of a ramp shape that follows the corner. It was not done, and the step is the larger part
+   of the wide range's miss of the stretch row.
+
+Chain DC sweeps need gmin stepping at every point
+   The first transfer deck swept the Gm stage and both injection cells over 129 inputs and five
+   capacitor levels, and ngspice fell back to dynamic gmin stepping at 636 of the 645 points, so the narrow
+   sweep alone took 131 s. The transfer is smooth to well under a microvolt between 1 mV points, so the
+   deck now takes 33 inputs in each range at three capacitor levels (the middles of three equal parts of
+   the swing), and the model interpolates straight between them.
+
+Trim DAC
+--------
+
+Binary weights from fingers drifted over corners
+   Weights made as one device with more fingers gave a DNL of 1.3 LSB at ss, because the kit computes the
+   corner's threshold shift from the device's total width. Every weight is now repeated unit instances,
+   and the DNL reads 0.01 to 0.03 LSB at the three corners (bench ``trim_dac``).
+
+Sign step from a plain mirror
+   A plain NMOS mirror for the 32-unit sink, with its diode and output at different drain voltages, made
+   the step at the sign carry 2% large (0.67 LSB). With a short standard cascode (l=0.15) the higher
+   threshold put the mirror stacks in triode and the step came out 15% off. The columns now have an LVT
+   cascode (w=4, l=2) on the shared gate, which holds the stack drains at 0.15 to 0.18 V in the diode and
+   in every output column alike.
+
+Leakage of the bit switches at 125 C
+   Five p+ switch drains on OUTA leaked 29 pA at ff. Transmission gates, whose equal n+ and p+ drain areas
+   cancel, leave 1.3 pA (bench ``trim_dac`` at ff). The bench sets gmin to 1e-15, because the default
+   1e-12 alone read as 3.6 pA at tt.
+
+Sign-carry step under mismatch
+   With source units of two 0.42 x 20 um LVT devices in series, one of 30 mismatch samples of the trim
+   search at tt had a step of 1.41 nA between codes -1 and 0 against 1.0 nA elsewhere, and its residual
+   offset came out 0.71 steps (``signoff sim signoff/regfold.toml trim --corner tt --samples 30``). The
+   sink of the sign bit is mirrored from eight units and faces the sum of the 31 others, so the unit
+   mismatch adds up at that carry. The units are now two strings of four such devices (67 um2 a unit,
+   four times the area at the same W/L), and the DAC bench reads a step of 0.988, 0.848 and 1.211 nA
+   with a DNL of 0.03 LSB or less at tt, ss and ff.
+
+Residual offset against the mean step
+   With the larger units, 3 of the 30 samples still read a residual offset of up to 0.511 mean steps
+   (``signoff sim signoff/regfold.toml trim --corner tt --samples 30``). The search keeps the code nearest
+   to mid-scale, so the residual reaches half of the step that the DAC actually takes there, and that
+   step is the mean step times one plus the DNL at that code (0.03 LSB at most on the nominal corners).
+   The raw result is also an integer, 0.03 steps wide. Against the mean step the row could not hold for
+   every sample with any real DAC. The row's figure is now the distance of mid-scale from the trimmed
+   result in steps to the next code towards it, which stays within half a step where the search is
+   right and the DAC monotonic there, and the mean-step figure is still printed
+   (``residual_mean_steps``).
+
+Search against two comparators
+   The trim search first took the fold delay as the fold run's peak less the trip bench's rising trip.
+   Under mismatch those are two draws of the comparator, and 14 of 30 samples gave a peak below the trip
+   and stopped. The search now takes the fold run's own peak as the fold level and the trip bench only for
+   the residue offsets, whose level dependence is what it measures.
 
 Drawn core
 ----------

@@ -31,6 +31,7 @@ class Channel:
                                   # one value or (level, offset) pairs rising in level
     window: float = INTEGRATE_CYCLES * CLOCK_PERIOD
     c_total_2: float = None  # the same with C2 active, when it differs from C1
+    ramp_high: float = RAMP_HIGH  # VRAMP during integration, where the residue ramp starts
 
     def capacitance(self, fold):
         """Total capacitance while the capacitor of the given fold (0 for the first) integrates."""
@@ -96,7 +97,7 @@ def residue_count(channel, residue, folds=0):
     for sample in range(RESIDUE_SAMPLES):
         held_for = (SETTLE_CYCLES + sample) * CLOCK_PERIOD
         voltage = residue + channel.hold_step - channel.leakage * held_for / c_hold
-        ramp = RAMP_HIGH * (1.0 - sample / RESIDUE_SAMPLES)
+        ramp = channel.ramp_high * (1.0 - sample / RESIDUE_SAMPLES)
         if voltage - channel.offset_at(voltage) > ramp:
             fine += 1
     return fine
@@ -192,3 +193,94 @@ def comparator_noise(frequencies, density, current, transconductance, capacitanc
     coherent = slow * current / (transconductance * threshold)
     independent = fast * capacitance * math.sqrt(folds + 1) / (transconductance * window)
     return DecisionNoise(coherent, independent)
+
+
+def interpolate(points, x):
+    """Value at x, straight between (x, y) points that rise in x; x must lie within them."""
+    for (x0, _), (x1, _) in zip(points, points[1:]):
+        if x1 <= x0:
+            raise ValueError("interpolation points must rise")
+    if not points[0][0] <= x <= points[-1][0]:
+        raise ValueError(f"{x} lies outside {points[0][0]} to {points[-1][0]}")
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+def delay_at(points, current):
+    """Fold delay at a current, straight in log-log between (current, delay) points.
+
+    Beyond the measured currents the end segment is extended, so a current below the lowest point
+    gets the longer delay of a slower ramp.
+    """
+    if len(points) < 2:
+        raise ValueError("the fold delay needs at least two currents")
+    points = sorted(points)
+    if any(i <= 0 or d <= 0 for i, d in points):
+        raise ValueError("fold delays and their currents must be positive")
+    if current <= 0:
+        return points[0][1]
+    segment = 0
+    while segment < len(points) - 2 and current > points[segment + 1][0]:
+        segment += 1
+    (i0, d0), (i1, d1) = points[segment], points[segment + 1]
+    share = math.log(current / i0) / math.log(i1 / i0)
+    return math.exp(math.log(d0) + share * math.log(d1 / d0))
+
+
+def ramp_levels(start, step, codes):
+    """Code transition levels from a slow ramp sampled every step from start (ramp histogram).
+
+    The level of code k is where the ramp has spent all its samples below k. The first and last codes
+    seen are cut by the ramp's ends, so levels are given from the second code to the last.
+    """
+    if step <= 0:
+        raise ValueError("the ramp must rise")
+    if len(codes) < 3:
+        raise ValueError("the ramp holds fewer than three samples")
+    first, last = min(codes), max(codes)
+    if last - first < 2:
+        raise ValueError("the ramp spans fewer than three codes")
+    counts = [0] * (last - first + 1)
+    for code in codes:
+        counts[code - first] += 1
+    levels = []
+    below = counts[0]
+    for code in range(first + 1, last + 1):
+        levels.append((code, start + step * (below - 0.5)))
+        below += counts[code - first]
+    return levels
+
+
+def inl_from_levels(levels, line="best"):
+    """INL of each code in LSB, positive where the code lies above the line.
+
+    The line is the least-squares fit of the transition levels ("best") or runs through the first and
+    last of them ("ends"); its slope is the LSB.
+    """
+    if len(levels) < 2:
+        raise ValueError("INL needs at least two transition levels")
+    codes = [code for code, _ in levels]
+    inputs = [level for _, level in levels]
+    if line == "best":
+        mean_code = sum(codes) / len(codes)
+        mean_input = sum(inputs) / len(inputs)
+        spread = sum((c - mean_code) ** 2 for c in codes)
+        lsb = sum((c - mean_code) * (v - mean_input) for c, v in zip(codes, inputs)) / spread
+        offset = mean_input - lsb * mean_code
+    elif line == "ends":
+        lsb = (inputs[-1] - inputs[0]) / (codes[-1] - codes[0])
+        offset = inputs[0] - lsb * codes[0]
+    else:
+        raise ValueError(f"unknown INL line {line!r}")
+    if lsb <= 0:
+        raise ValueError("the transfer does not rise")
+    return [(code, (offset + lsb * code - level) / lsb) for code, level in levels]
+
+
+def worst(values):
+    """Largest magnitude of a list of numbers, with its sign."""
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)

@@ -16,12 +16,17 @@ module regfold_logic #(
     input  logic [2:0]  folds,
     input  logic        comp,
     input  logic        wide_request,
+    input  logic [5:0]  trim_request,
+    input  logic        single,
+    input  logic        start,
     output logic [11:0] code,
     output logic [12:0] raw,
     output logic        ready,
     output logic        over,
     output logic        under,
     output logic        wide,
+    output logic [5:0]  trim,
+    output logic        busy,
     output logic        integrate,
     output logic        clear
 );
@@ -32,6 +37,9 @@ module regfold_logic #(
 
   logic [8:0] cycle;
   logic [8:0] next_cycle;
+  logic       idle, next_idle;
+  logic       frame_done, frame_start;
+  logic       start_previous, start_seen, start_pending;
 
   logic [2:0] folds_meta, folds_sync;
   logic       comp_meta, comp_sync;
@@ -46,11 +54,36 @@ module regfold_logic #(
   logic [13:0] raw_sum;
 
   // frame counter
-  assign next_cycle = (cycle == FRAME_CYCLES - 1) ? 9'd0 : cycle + 9'd1;
+  // an idle channel parks in cycle 0, so clear stays asserted and the requests keep loading
+  assign start_seen  = start && !start_previous;
+  assign frame_done  = idle || (cycle == FRAME_CYCLES - 1);
+  assign frame_start = frame_done && (!single || start_seen || start_pending);
+  assign next_idle   = frame_done && !frame_start;
+  assign next_cycle  = frame_done ? 9'd0 : cycle + 9'd1;
 
   always_ff @(posedge clk) begin
-    if (!rst_n) cycle <= 9'd0;
-    else        cycle <= next_cycle;
+    if (!rst_n) begin
+      cycle <= 9'd0;
+      idle  <= single;
+    end else begin
+      cycle <= next_cycle;
+      idle  <= next_idle;
+    end
+  end
+
+  assign busy = !idle;
+
+  // start requests
+  // a START held high through reset is not a request, only a rise after it is
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      start_previous <= 1'b1;
+      start_pending  <= 1'b0;
+    end else begin
+      start_previous <= start;
+      if (!single || frame_start) start_pending <= 1'b0;
+      else if (start_seen)        start_pending <= 1'b1;
+    end
   end
 
   // phase outputs, registered so that the analog switches see clean edges
@@ -59,10 +92,14 @@ module regfold_logic #(
       clear     <= 1'b1;
       integrate <= 1'b0;
       wide      <= wide_request;
+      trim      <= trim_request;
     end else begin
       clear     <= (next_cycle <= CLEAR_END);
       integrate <= (next_cycle >= INTEGRATE_START) && (next_cycle <= INTEGRATE_END);
-      if (next_cycle == 9'd0) wide <= wide_request;
+      if (next_cycle == 9'd0) begin
+        wide <= wide_request;
+        trim <= trim_request;
+      end
     end
   end
 

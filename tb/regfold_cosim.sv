@@ -3,7 +3,7 @@
 // d_cosim takes one input and one output vector, most significant bit first
 module regfold_cosim (
     input  wire [6:0] inputs,
-    output wire [5:0] outputs
+    output wire [11:0] outputs
 );
 
   // adc_bridge passes x while its input lies inside the threshold band, and Icarus takes
@@ -16,15 +16,18 @@ module regfold_cosim (
 
   wire [11:0] code;
   wire [12:0] raw;
-  wire        ready, over, under, wide, integrate, clear;
+  wire [5:0]  trim;
+  wire        ready, over, under, wide, busy, integrate, clear;
 
+  // continuous frames at trim code 0
   regfold_logic logic_block (
       .clk(clk), .rst_n(rst_n), .folds(folds), .comp(comp), .wide_request(wide_request),
+      .trim_request(6'd0), .single(1'b0), .start(1'b0),
       .code(code), .raw(raw), .ready(ready), .over(over), .under(under),
-      .wide(wide), .integrate(integrate), .clear(clear)
+      .wide(wide), .trim(trim), .busy(busy), .integrate(integrate), .clear(clear)
   );
 
-  assign outputs = {integrate, clear, wide, ready, over, under};
+  assign outputs = {integrate, clear, wide, ready, over, under, trim};
 
   // more than one fold a clock is never expected at mid scale, so the bench log shows it
   always @(posedge clk)

@@ -177,3 +177,104 @@ def test_capacitors_take_turns():
 
 def test_equal_capacitors_need_no_second_value():
     assert m.convert(ideal(73.2e-9, c_total_2=4e-12)) == m.convert(ideal(73.2e-9))
+
+
+def bowed_ramp(bow, step=1.0 / 16000):
+    """Ramp over -1..1 V of a 1000 code/V transfer with a quadratic bow of the given codes at the ends."""
+    points = int(round(2.0 / step)) + 1
+    codes = [math.floor(1000.0 * v + bow * v * v + 2000.3) for v in (-1.0 + k * step for k in range(points))]
+    return m.ramp_levels(-1.0, step, codes)
+
+
+def test_linear_transfer_has_no_inl():
+    levels = bowed_ramp(0.0)
+    for line in ("best", "ends"):
+        inl = [value for _, value in m.inl_from_levels(levels, line)]
+        assert abs(m.worst(inl)) < 0.05
+
+
+def test_quadratic_bow_gives_its_known_inl():
+    levels = bowed_ramp(6.0)
+    # x^2 on -1..1 against its best-fit line (1/3) is 2/3 high at the ends and 1/3 low in the middle
+    best = [value for _, value in m.inl_from_levels(levels, "best")]
+    assert m.worst(best) == pytest.approx(4.0, abs=0.1)
+    assert min(best) == pytest.approx(-2.0, abs=0.1)
+    ends = [value for _, value in m.inl_from_levels(levels, "ends")]
+    assert m.worst(ends) == pytest.approx(-6.0, abs=0.1)
+
+
+def test_bow_of_the_other_sign_turns_the_inl():
+    best = [value for _, value in m.inl_from_levels(bowed_ramp(-6.0), "best")]
+    assert m.worst(best) == pytest.approx(-4.0, abs=0.1)
+
+
+def test_ramp_levels_of_a_known_staircase():
+    # codes 5, 5, 6, 6, 6, 7, 8, 8 sampled every 0.1 V from 1 V
+    levels = m.ramp_levels(1.0, 0.1, [5, 5, 6, 6, 6, 7, 8, 8])
+    assert [code for code, _ in levels] == [6, 7, 8]
+    assert [level for _, level in levels] == pytest.approx([1.15, 1.45, 1.55])
+
+
+def test_missing_code_shares_its_level():
+    levels = dict(m.ramp_levels(0.0, 1.0, [1, 1, 3, 3, 4, 4]))
+    assert levels[2] == levels[3]
+
+
+def test_worst_keeps_the_largest_magnitude_in_either_order():
+    assert m.worst([1.0, -3.0, 2.0]) == -3.0
+    assert m.worst([2.0, -3.0, 1.0]) == -3.0
+    assert m.worst([-1.0, 3.0, -2.0]) == 3.0
+    assert m.worst([-2.0, 3.0, -1.0]) == 3.0
+
+
+@pytest.mark.parametrize("step, codes", [(0.0, [1, 2, 3, 4]), (-0.1, [1, 2, 3, 4]), (0.1, [2, 2, 2]),
+                                         (0.1, [1, 2])])
+def test_bad_ramps_fail(step, codes):
+    with pytest.raises(ValueError):
+        m.ramp_levels(0.0, step, codes)
+
+
+def test_falling_transfer_and_unknown_line_fail():
+    with pytest.raises(ValueError):
+        m.inl_from_levels([(1, 0.3), (2, 0.2), (3, 0.1)])
+    with pytest.raises(ValueError):
+        m.inl_from_levels([(1, 0.1), (2, 0.2)], "middle")
+    with pytest.raises(ValueError):
+        m.worst([])
+
+
+def test_interpolation_between_points_and_outside():
+    points = [(-1.0, 10.0), (0.0, 20.0), (1.0, 40.0)]
+    assert m.interpolate(points, 0.5) == pytest.approx(30.0)
+    assert m.interpolate(points, -0.5) == pytest.approx(15.0)
+    with pytest.raises(ValueError):
+        m.interpolate(points, 1.5)
+    with pytest.raises(ValueError):
+        m.interpolate([(0.0, 1.0), (0.0, 2.0)], 0.0)
+
+
+def test_delay_is_straight_in_log_log():
+    points = [(100e-9, 20e-9), (10e-9, 40e-9)]
+    assert m.delay_at(points, math.sqrt(10e-9 * 100e-9)) == pytest.approx(math.sqrt(20e-9 * 40e-9))
+    # below the lowest current the slower ramp keeps lengthening the delay
+    assert m.delay_at(points, 1e-9) == pytest.approx(80e-9)
+    assert m.delay_at(points, 1000e-9) == pytest.approx(10e-9)
+    with pytest.raises(ValueError):
+        m.delay_at([(10e-9, 40e-9)], 10e-9)
+    with pytest.raises(ValueError):
+        m.delay_at([(10e-9, 40e-9), (100e-9, -1e-9)], 10e-9)
+
+
+def test_longer_fold_delay_bows_the_transfer_down():
+    def raw(vin, delay_scale):
+        current = 72e-9 + 4e-6 * vin
+        delay = delay_scale * m.delay_at([(8e-9, 29e-9), (136e-9, 18e-9)], current)
+        return m.convert(ideal(current, delay=delay)).raw
+
+    def inl(delay_scale):
+        step = 16e-3 / 4000
+        codes = [raw(-16e-3 + k * step / 8, delay_scale) for k in range(8 * 8000 + 1)]
+        levels = m.ramp_levels(-16e-3, step / 8, codes)
+        return m.worst([value for _, value in m.inl_from_levels(levels, "best")])
+
+    assert abs(inl(10.0)) > 3 * abs(inl(1.0))

@@ -24,6 +24,13 @@ Xinject_a vdd 0 outa x vref vbota bdi
 Xinject_b vdd 0 outb 0 vref vbota bdi
 Xwires 0 outa outb x vref vbota vbcmp vbn vbp regfold_wires
 
+* trim dac at code 0 through the kit inverters of the top
+Vtrim trim_src 0 0
+Rtrim trim_src trim_in 1k
+Xtrim_a trim_in 0 0 vdd vdd trim_n sky130_fd_sc_hd__inv_1
+Xtrim_b trim_n 0 0 vdd vdd trim_i sky130_fd_sc_hd__inv_1
+Xtrim vdd 0 vbn vbp trim_i trim_i trim_i trim_i trim_i trim_i outa trim_dac
+
 * the capacitor node, held at points across its swing
 Vx x 0 0.25
 

@@ -29,6 +29,13 @@ Xinject_b vdd 0 outb 0 vref vbota bdi
 Vmeter inject_out x 0
 Xwires 0 outa outb x vref vbota vbcmp vbn vbp regfold_wires
 
+* trim dac at code 0 through the kit inverters of the top
+Vtrim trim_src 0 0
+Rtrim trim_src trim_in 1k
+Xtrim_a trim_in 0 0 vdd vdd trim_n sky130_fd_sc_hd__inv_1
+Xtrim_b trim_n 0 0 vdd vdd trim_i sky130_fd_sc_hd__inv_1
+Xtrim vdd 0 vbn vbp trim_i trim_i trim_i trim_i trim_i trim_i outa trim_dac
+
 * control inputs through the kit inverters of the top
 Vintegrate integrate_src 0 pwl(0 0 {start} 0 {start + 2n} {vdd} {stop_integrate} {vdd} {stop_integrate + 2n} 0)
 Vclear clear_src 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end + 2n} 0)

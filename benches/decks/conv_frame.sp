@@ -30,7 +30,8 @@ Vreset reset 0 pwl(0 0 {1u + 2.5*period} 0 {1u + 2.5*period + 1n} {vdd})
 Vwide wide_request 0 {wide_source}
 
 * channel
-Xchannel vdd 0 inp inn ibias_pin vramp wide_in integrate_in clear_in folds2 folds1 folds0 comp regfold
+Xchannel vdd 0 inp inn ibias_pin vramp wide_in integrate_in clear_in folds2 folds1 folds0 comp
++ trim5_in trim4_in trim3_in trim2_in trim1_in trim0_in regfold
 
 * logic loads on the channel outputs
 Cload2 folds2 0 5f
@@ -53,11 +54,20 @@ Clogic1 logic_folds1 0 50f
 Clogic0 logic_folds0 0 50f
 Clogicc logic_comp 0 50f
 Abridge_in [clock reset logic_folds2 logic_folds1 logic_folds0 logic_comp wide_request] [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide_request] to_logic
-Alogic [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide_request] [d_integrate d_clear d_wide d_ready d_over d_under] sequencer
-Abridge_out [d_integrate d_clear d_wide] [integrate_drive clear_drive wide_drive] to_analog
+Alogic [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide_request]
++ [d_integrate d_clear d_wide d_ready d_over d_under d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] sequencer
+Abridge_out [d_integrate d_clear d_wide d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [integrate_drive clear_drive wide_drive trim5_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive]
++ to_analog
 Rintegrate integrate_drive integrate_in 1k
 Rclear clear_drive clear_in 1k
 Rwide wide_drive wide_in 1k
+Rtrim5 trim5_drive trim5_in 1k
+Rtrim4 trim4_drive trim4_in 1k
+Rtrim3 trim3_drive trim3_in 1k
+Rtrim2 trim2_drive trim2_in 1k
+Rtrim1 trim1_drive trim1_in 1k
+Rtrim0 trim0_drive trim0_in 1k
 
 * trapezoidal ringing flipped counter flops at some folds, gear does not
 .options method=gear reltol=1e-4

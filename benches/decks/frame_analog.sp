@@ -32,7 +32,17 @@ Rintegrate integrate_drive integrate_in 1k
 Rclear clear_drive clear_in 1k
 Rwide wide_drive wide_in 1k
 
-Xchannel vdd 0 inp inn ibias_pin vramp wide_in integrate_in clear_in folds2 folds1 folds0 comp regfold
+* trim code 0 from a bench source, each input through 1k
+Vtrim trim_drive 0 0
+Rtrim5 trim_drive trim5_in 1k
+Rtrim4 trim_drive trim4_in 1k
+Rtrim3 trim_drive trim3_in 1k
+Rtrim2 trim_drive trim2_in 1k
+Rtrim1 trim_drive trim1_in 1k
+Rtrim0 trim_drive trim0_in 1k
+
+Xchannel vdd 0 inp inn ibias_pin vramp wide_in integrate_in clear_in folds2 folds1 folds0 comp
++ trim5_in trim4_in trim3_in trim2_in trim1_in trim0_in regfold
 
 * the logic's input network on the channel outputs
 Rlogic2 folds2 logic_folds2 20k

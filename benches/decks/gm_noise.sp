@@ -24,6 +24,11 @@ Xgm vdd 0 inp inn wide vbn vbp outa outb gm_stage
 Xbdia vdd 0 outa x vref vbota bdi
 Xbdib vdd 0 outb 0 vref vbota bdi
 
+* trim dac at code 0, its inputs through 1k
+Vtrim trim_drive 0 0
+Rtrim trim_drive trim 1k
+Xtrim vdd 0 vbn vbp trim trim trim trim trim trim outa trim_dac
+
 * integration node held at 0.25 V, its current read as 1 V per uA
 Vx x 0 0.25
 Hx sense 0 Vx 1e6

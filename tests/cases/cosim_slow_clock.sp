@@ -10,7 +10,7 @@ Vlow low 0 0
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0 t_rise=2e-9 t_fall=2e-9
 .model sequencer d_cosim simulation="ivlng" sim_args=["{logic}"]
 Abridge_in [clock reset low low low low low] [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide] to_logic
-Alogic [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide] [d_integrate d_clear d_wide_out d_ready d_over d_under] sequencer
+Alogic [d_clock d_reset d_folds2 d_folds1 d_folds0 d_comp d_wide] [d_integrate d_clear d_wide_out d_ready d_over d_under d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] sequencer
 Abridge_out [d_integrate d_clear] [integrate clear] to_analog
 Rintegrate integrate 0 1meg
 Rclear clear 0 1meg

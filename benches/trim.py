@@ -1,0 +1,129 @@
+"""Trim search: the trim code that centres 0 V and the VRAMP level that spans the narrow range.
+
+The chain with the trim DAC is simulated at both ends of the range at code 0 and at 0 V for the end
+codes, which give the step. The model then names the code, and a second run takes the codes around it.
+The DAC adds its current to OUTA, where the injection loop holds the node, so the ends at another code
+take the same added current. The fold, hold and comparator trips come from the same run's block
+decks, and the model converts. The offsets of the comparator are taken as measured with VRAMP at
+0.5 V at every level that the search tries.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import parameters  # noqa: E402
+from model import regfold_model as model  # noqa: E402
+from model import trim  # noqa: E402
+from model.spice_io import SimulationError, read_figures, run_command, run_deck  # noqa: E402
+
+SPAN = 0.016
+CODES = range(-32, 32)
+# codes simulated on each side of the one that a straight DAC would take
+NEAR = 3
+TRIM_POINT = re.compile(r"^trim_point\s+(\S+)\s+(\S+)\s*$")
+
+
+def dac_currents(log, codes):
+    """Integrator current at 0 V for each of the given trim codes, from the deck's trim_point lines."""
+    currents = {}
+    for line in log.splitlines():
+        match = TRIM_POINT.match(line)
+        if not match:
+            continue
+        try:
+            unsigned, current = int(float(match.group(1))), float(match.group(2)) * 1e-9
+        except ValueError:
+            raise SimulationError(f"unreadable trim point: {line!r}") from None
+        if not math.isfinite(current):
+            raise SimulationError(f"trim point without a current: {line!r}")
+        if not 0 <= unsigned < 64:
+            raise SimulationError(f"trim point outside the code range: {line!r}")
+        currents[unsigned - 64 if unsigned >= 32 else unsigned] = current
+    missing = [code for code in codes if code not in currents]
+    if missing:
+        raise SimulationError(f"{len(missing)} trim codes missing from the chain run, first {missing[0]}")
+    return currents
+
+
+def chain(supply, name, codes):
+    """Currents at both range ends at code 0, and at 0 V for the given codes."""
+    indices = " ".join(str(code % 64) for code in codes)
+    log = run_deck(ROOT / "benches" / "decks" / "trim_chain.sp", name, {"supply": supply, "indices": indices})
+    ends = read_figures(log, ["current_low_na", "current_zero_na", "current_high_na"])
+    return ends, dac_currents(log, codes)
+
+
+def main():
+    supply = float(os.environ["SIGNOFF_VDD"])
+    fold = parameters.fold_and_hold(supply, 0.0, 0)
+    residue_offset, _ = parameters.residue_trip()
+    ends, at_code = chain(supply, "trim_chain_ends", [0, -32, 31])
+    low, high = ends["current_low_na"] * 1e-9, ends["current_high_na"] * 1e-9
+    step = (at_code[31] - at_code[-32]) / 63
+    if step <= 0:
+        raise SimulationError(f"the trim DAC's step is not positive: {step * 1e9} nA")
+
+    # The fold run's own peak stands for the trip plus the delay at mid-scale. Under mismatch the trip
+    # bench's comparator is another draw than the core's, so the two are not subtracted.
+    peak_offset = fold["vpeak"] - model.RAMP_HIGH
+    instant = [(1e-9, 1e-15), (1e-6, 1e-15)]
+
+    def raw(current, level):
+        channel = parameters.channel_at(current, fold, level + peak_offset, instant, residue_offset,
+                                        ramp_high=level)
+        return model.convert(channel)
+
+    def span_at(code):
+        return lambda level: raw(high + added[code], level).raw - raw(low + added[code], level).raw
+
+    # first the code for a straight DAC, then the measured codes around it
+    added = {code: code * step for code in CODES}
+    code = 0
+    for _ in range(2):
+        level, span = trim.ramp_for_span(span_at(code))
+        code = trim.best_code(lambda c: raw(at_code[0] + added[c], level).raw, CODES)
+    near = [c for c in range(code - NEAR, code + NEAR + 1) if c in CODES]
+    _, measured = chain(supply, "trim_chain_near", near + [0])
+    added = {c: measured[c] - measured[0] for c in near}
+    at_code = {c: measured[c] for c in near}
+    level, span = trim.ramp_for_span(span_at(code))
+    code = trim.best_code(lambda c: raw(at_code[c], level).raw, near)
+    if code in (near[0], near[-1]) and code not in (CODES[0], CODES[-1]):
+        raise SimulationError(f"the best trim code {code} lies at the edge of the measured codes {near}")
+    level, span = trim.ramp_for_span(span_at(code))
+
+    zero = raw(at_code[code], level)
+    # the step that the trim could still take, towards mid-scale
+    toward = code + 1 if zero.raw < trim.MID_RAW else code - 1
+    if toward not in at_code:
+        raise SimulationError(f"trim code {code} has no neighbour towards mid-scale in the DAC's range")
+    neighbour = raw(at_code[toward], level)
+    bottom = raw(low + added[code], level)
+    top = raw(high + added[code], level)
+    residual_mv = trim.residual_offset(zero.raw, bottom.raw, top.raw, SPAN * 1e3)
+    gm = (high - low) / (2 * SPAN)
+    step_mv = step / gm * 1e3
+    flags = sum(int(result.over) + int(result.under) for result in (bottom, top))
+
+    print(f"trim_code = {code}")
+    print(f"trim_added_na = {added[code] * 1e9:.4f}")
+    print(f"vramp_v = {level:.5f}")
+    print(f"span_raw = {span}")
+    print(f"raw_zero = {zero.raw}")
+    print(f"code_low = {bottom.code}")
+    print(f"code_high = {top.code}")
+    print(f"end_flags = {flags}")
+    print(f"step_mv = {step_mv:.5f}")
+    print(f"residual_offset_mv = {residual_mv:.5f}")
+    print(f"residual_mean_steps = {residual_mv / step_mv:.4f}")
+    print(f"residual_steps = {trim.residual_steps(zero.raw, neighbour.raw):.4f}")
+
+
+if __name__ == "__main__":
+    run_command(main)
