@@ -1,9 +1,9 @@
 """Trim search: the trim code that centres 0 V and the VRAMP level that spans the narrow range.
 
 The chain with the trim DAC is simulated at both ends of the range at code 0 and at 0 V for the end
-codes, which give the step. The model then names the code, and a second run takes the codes around it.
-The DAC adds its current to OUTA, where the injection loop holds the node, so the ends at another code
-take the same added current. The fold, hold and comparator trips come from the same run's block
+codes, which give the step. The model then names the code, and a second run takes the codes around it
+and both ends at that code. The DAC adds its current to OUTA, where the injection loop holds the node, so
+the ends at a neighbouring code take the same added current. The fold, hold and comparator trips come from the same run's block
 decks, and the model converts. The offsets of the comparator are taken as measured with VRAMP at
 0.5 V at every level that the search tries.
 """
@@ -26,6 +26,7 @@ SPAN = 0.016
 CODES = range(-32, 32)
 # codes simulated on each side of the one that a straight DAC would take
 NEAR = 3
+ROUNDS = 3
 TRIM_POINT = re.compile(r"^trim_point\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -51,10 +52,11 @@ def dac_currents(log, codes):
     return currents
 
 
-def chain(supply, name, codes):
-    """Currents at both range ends at code 0, and at 0 V for the given codes."""
+def chain(supply, name, codes, end_code=0):
+    """Currents at both range ends at the end code, and at 0 V for the given codes."""
     indices = " ".join(str(code % 64) for code in codes)
-    log = run_deck(ROOT / "benches" / "decks" / "trim_chain.sp", name, {"supply": supply, "indices": indices})
+    log = run_deck(ROOT / "benches" / "decks" / "trim_chain.sp", name,
+                   {"supply": supply, "indices": indices, "end_index": end_code % 64})
     ends = read_figures(log, ["current_low_na", "current_zero_na", "current_high_na"])
     return ends, dac_currents(log, codes)
 
@@ -64,6 +66,7 @@ def main():
     fold = parameters.fold_and_hold(supply, 0.0, 0)
     residue_offset, _ = parameters.residue_trip()
     ends, at_code = chain(supply, "trim_chain_ends", [0, -32, 31])
+    untrimmed = at_code[0]
     low, high = ends["current_low_na"] * 1e-9, ends["current_high_na"] * 1e-9
     step = (at_code[31] - at_code[-32]) / 63
     if step <= 0:
@@ -88,14 +91,23 @@ def main():
     for _ in range(2):
         level, span = trim.ramp_for_span(span_at(code))
         code = trim.best_code(lambda c: raw(at_code[0] + added[c], level).raw, CODES)
-    near = [c for c in range(code - NEAR, code + NEAR + 1) if c in CODES]
-    _, measured = chain(supply, "trim_chain_near", near + [0])
-    added = {c: measured[c] - measured[0] for c in near}
-    at_code = {c: measured[c] for c in near}
-    level, span = trim.ramp_for_span(span_at(code))
-    code = trim.best_code(lambda c: raw(at_code[c], level).raw, near)
-    if code in (near[0], near[-1]) and code not in (CODES[0], CODES[-1]):
-        raise SimulationError(f"the best trim code {code} lies at the edge of the measured codes {near}")
+    # the ends again at the code, because an end that clips at code 0 takes no added current, and the
+    # codes around it, until the best of them lies inside them
+    for _ in range(ROUNDS):
+        near = [c for c in range(code - NEAR, code + NEAR + 1) if c in CODES]
+        ends, measured = chain(supply, f"trim_chain_{code % 64}", near, end_code=code)
+        low, high = ends["current_low_na"] * 1e-9, ends["current_high_na"] * 1e-9
+        added = {c: measured[c] - measured[code] for c in near}
+        at_code = {c: measured[c] for c in near}
+        level, span = trim.ramp_for_span(span_at(code))
+        best = trim.best_code(lambda c: raw(at_code[c], level).raw, near)
+        inside = best not in (near[0], near[-1]) or best in (CODES[0], CODES[-1])
+        code = best
+        if inside:
+            # a neighbour of the measured code takes its ends from the added current
+            break
+    else:
+        raise SimulationError(f"the trim search did not settle within {ROUNDS} runs, last code {code}")
     level, span = trim.ramp_for_span(span_at(code))
 
     zero = raw(at_code[code], level)
@@ -112,7 +124,7 @@ def main():
     flags = sum(int(result.over) + int(result.under) for result in (bottom, top))
 
     print(f"trim_code = {code}")
-    print(f"trim_added_na = {added[code] * 1e9:.4f}")
+    print(f"trim_added_na = {(at_code[code] - untrimmed) * 1e9:.4f}")
     print(f"vramp_v = {level:.5f}")
     print(f"span_raw = {span}")
     print(f"raw_zero = {zero.raw}")

@@ -44,8 +44,8 @@ Operating conditions
    * - Clock (CLK)
      - 256 kHz
    * - Ramp (VRAMP)
-     - the trimmed level (0.41 to 0.59 V) during integration, falling to 1/64 of it over residue cycles
-       264 to 327
+     - the trimmed level during integration (0.41 to 0.59 V at the three corners), falling to 1/64 of
+       it over residue cycles 264 to 327
 
 Analog top
 ----------
@@ -240,7 +240,183 @@ release (see the README for the run), at tt (1.8 V, 27 C), ss (1.62 V, -40 C, co
 block parameters simulated at the corner, from the schematics with estimated wire loads, or from the
 extracted layout of the core. Limits marked (own) are rows of the project's own.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+     - bench, source
+   * - mid-scale code, transistors minus model
+     - 0 LSB
+     - +1 LSB
+     - +1 LSB
+     - ±3 LSB
+     - conv, whole circuit
+   * - raw result at 0 V, before trim
+     - 2276
+     - 1730
+     - 2969
+     -  
+     - conv, whole circuit
+   * - power over a frame
+     - 42.9 uW
+     - 33.3 uW
+     - 54.3 uW
+     - 60 uW at tt
+     - conv, whole circuit
+   * - highest capacitor voltage
+     - 0.501 V
+     - 0.501 V
+     - 0.501 V
+     - 0.7 V at ss
+     - conv, whole circuit
+   * - INL, ±16 mV, end-point line
+     - 1.40 LSB
+     - 0.99 LSB
+     - 1.75 LSB
+     - 3 LSB (stretch 1.5)
+     - model
+   * - INL, ±64 mV, end-point line
+     - 1.59 LSB
+     - 2.00 LSB
+     - 2.25 LSB
+     - 3 LSB (stretch 1.5)
+     - model
+   * - noise estimate, ±16 mV, 0 V
+     - 3.83 uVrms
+     - 3.63 uVrms
+     - 4.30 uVrms
+     - 5 uVrms (stretch 3)
+     - model
+   * - noise estimate, ±16 mV, +16 mV
+     - 4.17 uVrms
+     - 3.87 uVrms
+     - 4.77 uVrms
+     -  
+     - model
+   * - charge lost per fold at 136 nA
+     - 0.138%
+     - 0.133%
+     - 0.174%
+     - 0.2%
+     - fold, extracted core
+   * - invalid Gray steps of the fold count
+     - 0
+     - 0
+     - 0
+     - 0 (own)
+     - fold, extracted core
+   * - range gain ratio
+     - 3.8725
+     - 3.8895
+     - 3.8403
+     - drift 1.5% (0.83%)
+     - gm, schematic
+   * - Gm stage fit, ±16 mV, worst of common mode −50, 0, +50 mV
+     - 0.30 LSB
+     - 0.47 LSB
+     - 0.36 LSB
+     - 1 LSB (own)
+     - gm, schematic
+   * - Gm stage fit, ±64 mV, same
+     - 0.63 LSB
+     - 0.81 LSB
+     - 0.88 LSB
+     - 1 LSB (own)
+     - gm, schematic
+   * - input offset sigma before trim, 30 samples
+     - 0.85 mV
+     -  
+     -  
+     - 2 mV
+     - offset, schematic
+   * - injection loop phase margin, 8 / 136 nA
+     - 69.7 / 85.7°
+     - 70.3 / 87.0°
+     - 71.5 / 85.0°
+     - 45°
+     - bdi, schematic
+   * - residue trip spread, 0.02 to 0.48 V
+     - 0.041 mV
+     - 0.024 mV
+     - 0.042 mV
+     - 2 mV (own)
+     - trip, schematic
+   * - comparator hysteresis, 30 samples
+     - 0.96 to 3.55 mV
+     -  
+     -  
+     - 0.2 mV (own)
+     - trip, schematic
+   * - OUTB current at +16 mV, 30 samples
+     -  
+     - 58.3 to 73.4 nA
+     -  
+     - 8 nA (own)
+     - outb, schematic
+   * - trim step
+     - 0.988 nA
+     - 0.848 nA
+     - 1.211 nA
+     - 0.8 to 1.25 nA (own)
+     - trim_dac, schematic
+   * - trim DNL
+     - 0.030 LSB
+     - 0.013 LSB
+     - 0.023 LSB
+     - 0.5 LSB (own)
+     - trim_dac, schematic
+   * - trim DAC current into OUTA at code 0
+     - 0.0 pA
+     - 0.0 pA
+     - 1.3 pA
+     - ±10 pA (own)
+     - trim_dac, schematic
+   * - trim DAC noise at full code, input-referred
+     - 0.42 uVrms
+     - 0.40 uVrms
+     - 0.48 uVrms
+     - 1 uVrms (own)
+     - trim_dac, schematic
+   * - trim code, VRAMP level
+     - TRIM_TT
+     - TRIM_SS
+     - TRIM_FF
+     -  
+     - trim, model and schematic
+   * - residual offset after trim, steps to the next code
+     - RES_TT
+     - RES_SS
+     - RES_FF
+     - ±0.5 (own)
+     - trim, model and schematic
+   * - same, 30 samples
+     - RES_SAMPLES
+     -  
+     -  
+     - ±0.5 (own)
+     - trim, model and schematic
+   * - codes at −16 / +16 mV after trim, OVER or UNDER
+     - ENDS_TT
+     - ENDS_SS
+     - ENDS_FF
+     - none (own)
+     - trim, model and schematic
+   * - logic testbench mismatches, unknown outputs after reset
+     - 0, 0
+     -  
+     -  
+     - 0
+     - logic, RTL in Icarus
+   * - flow violations, worst slack slow / fast with 5% derate
+     - 0, 0.434 / 0.115 ns
+     -  
+     -  
+     - 0, 0 ns
+     - flow, routed netlist
 
 Linearity
 ---------
@@ -270,9 +446,55 @@ analysis. It is the ``.noise`` spectrum of the Gm stage with the injection cell 
 and the comparator's input noise at the fold decisions. The comparator's noise below the fold rate shifts
 every fold's threshold alike, so it is weighted through the window and scaled to the input by
 I/(Gm Vth). The rest adds over the decisions as independent samples. The trim DAC at full code adds
-NOISE_DAC in quadrature (bench ``trim_dac``).
+0.42 uVrms at tt, 0.40 at ss and 0.48 at ff in quadrature (bench ``trim_dac``).
 
-NOISE_TABLE
+The terms at each corner, from the model bench of the release run (limit 5 uVrms at 0 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term, input-referred
+     - tt, 0 V
+     - tt, +16 mV
+     - ss, 0 V
+     - ss, +16 mV
+     - ff, 0 V
+     - ff, +16 mV
+   * - Gm stage, injection cell and trim DAC at code 0, through the window from 1 Hz
+     - 3.48 uV
+     - 3.49 uV
+     - 3.40 uV
+     - 3.41 uV
+     - 3.76 uV
+     - 3.77 uV
+   * - kTC of the capacitor resets
+     - 0.20 uV
+     - 0.27 uV
+     - 0.17 uV
+     - 0.24 uV
+     - 0.23 uV
+     - 0.31 uV
+   * - comparator, below the fold rate (coherent over the folds)
+     - 0.54 uV
+     - 1.01 uV
+     - 0.39 uV
+     - 0.76 uV
+     - 0.77 uV
+     - 1.39 uV
+   * - comparator, above the fold rate (independent decisions)
+     - 1.48 uV
+     - 2.02 uV
+     - 1.19 uV
+     - 1.65 uV
+     - 1.92 uV
+     - 2.57 uV
+   * - total
+     - 3.83 uVrms
+     - 4.17 uVrms
+     - 3.63 uVrms
+     - 3.87 uVrms
+     - 4.30 uVrms
+     - 4.77 uVrms
 
 .. image:: plots/noise.png
 
@@ -321,7 +543,24 @@ with CORNERS slow and fast, a hold margin of 0.1 ns and a 5% derate. The bench `
 block once with each corner's Liberty alone. The kit's slow Liberty for these cells is 1.60 V at 100 C and
 its fast one 1.95 V at -40 C, the nearest the kit has to the specified range.
 
-FLOW_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - routing DRC, antenna and KLayout DRC violations, slew, capacitance and fanout
+     - 0
+   * - worst setup or hold slack, slow Liberty (1.60 V, 100 C), 5% derate
+     - 0.434 ns (hold)
+   * - worst setup or hold slack, fast Liberty (1.95 V, -40 C), 5% derate
+     - 0.115 ns (hold)
+   * - cells
+     - 376 (75 flip-flops), plus 111 tap and 843 filler cells
+   * - die
+     - 99.9 x 99.9 um, 46% of the core used
+
+The asynchronous FOLDS and COMP inputs keep their setup bound against the clock and have no hold
+check, because they change at any time and the second synchroniser flop absorbs metastability.
 
 .. image:: plots/logic_layout.png
 
@@ -351,7 +590,116 @@ The logic testbench takes its cases from the model (``tests/cases/logic_cases.tx
 threshold and at zero, the synchroniser latency, overload above the Gm stage's largest current, a negative
 current, range and trim changes, and single-conversion mode.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench once at the crossings that the specification's ranges
+allow, with the limits of the channel.
+
+CROSSINGS_TABLE
+
+Mismatch
+~~~~~~~~
+
+Each run is one fixed-seed set of 30 samples. The tt rows of ``offset``, ``trip`` and ``trim`` and the ss
+row of ``outb`` are rows of ``signoff run``. The offset at ss and ff is from
+``signoff sim signoff/regfold.toml offset --corner C --samples 30``, run once before the trim DAC was
+added; at code 0 the DAC leaves the tt offset unchanged (0.8545 mV before and after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - result
+   * - input offset before trim (``offset``)
+     - tt
+     - sigma 0.85 mV, -2.06 to 1.61 mV
+   * -  
+     - ss
+     - sigma 0.95 mV, -5.23 to -1.10 mV
+   * -  
+     - ff
+     - sigma 0.79 mV, 0.74 to 4.13 mV
+   * - comparator trip (``trip``)
+     - tt
+     - hysteresis 0.96 to 3.55 mV; trip spread over levels 0.009 to 0.227 mV; trip at the fold threshold -5.43 to 14.54 mV (sigma 3.99 mV)
+   * - B injection current at +16 mV (``outb``)
+     - ss
+     - 58.3 to 73.4 nA, every sample regulated
+   * - trim search (``trim``)
+     - tt
+     - TRIM_SAMPLES_TEXT
+
+The comparator's offset shifts the fold threshold and every residue decision alike, so it scales the
+gain, which the trim takes out. It also widens or narrows the first code after each fold by the offset
+over the fine step (about 1.3 LSB for a 10 mV offset). The INL rows are judged at the corners without
+mismatch, and the INL under mismatch was not run.
+
+Whole-channel records
+~~~~~~~~~~~~~~~~~~~~~
+
+Runs outside CI with ``make records`` (``signoff sim benches/records.toml BENCH --corner tt``), with the
+extracted core, recorded once before the trim DAC was added to the top. They were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - raw result, transistors
+     - model
+     - difference
+   * - +15 mV, +-16 mV range
+     - 4170 (code 3914)
+     - 4170
+     - 0 LSB
+   * - -15 mV, +-16 mV range
+     - 380 (code 124)
+     - 380
+     - 0 LSB
+   * - +60 mV, +-64 mV range
+     - 4098
+     - 4100
+     - -2 LSB
+   * - -60 mV, +-64 mV range
+     - 180 (UNDER)
+     - 186
+     - -6 LSB
+   * - 0 V, +-64 mV range
+     - 2142
+     - 2145
+     - -3 LSB
+   * - 0 V, +-16 mV, then WIDE requested at cycle 130 (``conv_range_change``)
+     - 2276, then 2142
+     - 2276, then 2145
+     - 0, then -3 LSB
+
+OUTB follows the signal at both ends, and the transfer is not cut. At -60 mV in the wide range the
+integrator receives 5.9 nA before trim, below the 8 nA floor, and the first fold came about 32 us later
+in the frame than the model's while the injection loop started up. The model does not hold that delay,
+and the trim lifts the current above the floor. The change of range is applied at the next frame's
+clear, and the first wide frame reads exactly what a wide frame from the start reads. At 0 V the wide
+range reads 3 LSB below the model, with the channel's fold periods in the frame about 0.17% longer than
+in the model's fold deck (29.88 against 29.83 us). The cause of that difference was not traced.
+
+The analog frame alone (``frame_trap``, ``frame_gear``), with bench sources in place of the logic,
+counted 36 Gray steps with one invalid under trapezoidal integration at the default tolerance, and 35 with
+none under gear at ``reltol=1e-4``, which every deck that simulates folds uses.
+
 Limitations
 -----------
 
-LIMITATIONS
+- The stretch rows are missed: the wide INL at every corner (1.59 to 2.25 LSB against 1.5), the narrow INL
+  at ff (1.75 LSB), and the noise at every corner (3.63 to 4.30 uVrms against 3 uVrms). The step of about
+  0.75 LSB at every fold, from the carried start of the empty capacitor, is the larger part of the INL
+  miss. The design notes give the causes.
+- The empty capacitor starts at 7 to 9.5 mV, against 2 mV in the plan's budget for the fine count against
+  the fold. Its effect is in the model and in the INL rows.
+- Noise is an estimate from ``.noise`` and the window, not a transient measurement.
+- The logic's Liberty corners stop at 1.60 V and 100 C (slow) and 1.95 V and -40 C (fast), the kit's
+  nearest to the specified range.
+- The wide range at 0 V reads 3 LSB below the model in the whole-channel record, cause not traced.
+- The trap-integration frame shows one flop upset with no clock edge at the default tolerance; the benches
+  use gear with ``reltol=1e-4``.
+- The VRAMP level after trim spans 0.41 to 0.66 V over the corners and crossings; the capacitor swing
+  stays under 0.7 V.

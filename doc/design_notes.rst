@@ -392,6 +392,15 @@ Residual offset against the mean step
    right and the DAC monotonic there, and the mean-step figure is still printed
    (``residual_mean_steps``).
 
+Range ends that clip at code 0
+   At the crossing of slow transistors with low resistors and capacitors the search first placed 0 V
+   at mid-scale with the ends read at code 0 and shifted by the DAC's current, and +16 mV read OVER
+   (codes 209 and 4095, ``signoff sim benches/crossings.toml trim --corner ss_low_rc``). The bottom of the
+   range clips at code 0, where I0 (62.7 nA) is below the signal swing, so it takes no shifted current.
+   The search now reads both ends again at the code it is about to keep, and moves on until the best
+   code lies inside the codes simulated around it. The same crossing then read code 26 (+22.9 nA), a
+   VRAMP level of 0.659 V and codes 42 and 4075 with neither flag.
+
 Search against two comparators
    The trim search first took the fold delay as the fold run's peak less the trip bench's rising trip.
    Under mismatch those are two draws of the comparator, and 14 of 30 samples gave a peak below the trip

@@ -47,8 +47,8 @@ Xmid vdd vbcmp ramp_src clear delay_channel current_set=40n stop=70u
 Xhigh vdd vbcmp ramp_src clear delay_channel current_set=136n stop=22u
 
 * static trip: the same comparator and wiring, its plate through a sense switch rising at 0.2 mV/us,
-* where a delay of 100 ns moves the trip by 20 uV
-Vplate plate_src 0 pwl(0 0.494 5u 0.494 50u 0.503)
+* where a delay of 100 ns moves the trip by 20 uV, over +-30 mV for a comparator with a large offset
+Vplate plate_src 0 pwl(0 0.470 5u 0.470 305u 0.530)
 Rplate plate_src plate 1k
 Cplate plate 0 4p
 Xsense_n plate vdd sense 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42

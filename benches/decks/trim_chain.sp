@@ -1,4 +1,4 @@
-regfold integrator current at given trim codes, and at both ends of the narrow range
+regfold integrator current at given trim codes, and at both ends of the narrow range at one of them
 .param vcm = {vdd/2 + vcm_offset}
 
 Vsupply vdd 0 {vdd}
@@ -51,7 +51,17 @@ Vx x 0 0.25
 set num_threads=1
 save i(vx)
 
-* both ends of the range at code 0
+* two's complement on TRIM[5:0], each code named by its unsigned value
+* each analysis starts a new plot, so the values are kept in shell variables
+set supply = {supply}
+
+* both ends of the range at the end code
+let bits = {end_index}
+foreach bit 5 4 3 2 1 0
+  let weight = 2 ^ $bit
+  let level = (floor(bits / weight) - 2 * floor(bits / (2 * weight))) * $supply
+  alter vtrim$bit dc = $&level
+end
 dc vdiff -16m 16m 16m
 let injected = i(vx)
 let current_low_na = injected[0] * 1e9
@@ -61,9 +71,7 @@ echo "current_low_na = $&current_low_na"
 echo "current_zero_na = $&current_zero_na"
 echo "current_high_na = $&current_high_na"
 
-* the given codes at 0 V, two's complement on TRIM[5:0], named by their unsigned values
-* each op starts a new plot, so the loop keeps its values in shell variables
-set supply = {supply}
+* the given codes at 0 V
 foreach index {indices}
   let bits = $index
   foreach bit 5 4 3 2 1 0
