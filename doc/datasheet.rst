@@ -382,27 +382,27 @@ extracted layout of the core. Limits marked (own) are rows of the project's own.
      - 1 uVrms (own)
      - trim_dac, schematic
    * - trim code, VRAMP level
-     - TRIM_TT
-     - TRIM_SS
-     - TRIM_FF
+     - +1, 0.502 V
+     - +6, 0.409 V
+     - -5, 0.594 V
      -  
      - trim, model and schematic
    * - residual offset after trim, steps to the next code
-     - RES_TT
-     - RES_SS
-     - RES_FF
+     - +0.16
+     - +0.50
+     - -0.26
      - ±0.5 (own)
      - trim, model and schematic
    * - same, 30 samples
-     - RES_SAMPLES
+     - -0.47 to +0.48
      -  
      -  
      - ±0.5 (own)
      - trim, model and schematic
    * - codes at −16 / +16 mV after trim, OVER or UNDER
-     - ENDS_TT
-     - ENDS_SS
-     - ENDS_FF
+     - 28 / 4060, none
+     - 18 / 4048, none
+     - 41 / 4074, none
      - none (own)
      - trim, model and schematic
    * - logic testbench mismatches, unknown outputs after reset
@@ -435,7 +435,9 @@ the comparator's residue trip at five levels.
 
 Each fold leaves a step of about 0.75 LSB, because the empty capacitor starts at the carried level
 (7 to 9.5 mV) while the fine count starts from zero. The bow comes from the fold loss, which grows with
-the square of the current. The plots are drawn by ``doc/plots/plot_model.py`` from ``make model-records``.
+the square of the current. The plots are drawn by ``doc/plots/plot_model.py`` from the model bench's
+run folders of the release run at tt, ss and ff; ``make datasheet`` draws them again from
+``make model-records``. The noise, fold and trip plots below come from the same folders.
 
 Noise
 -----
@@ -517,8 +519,8 @@ One conversion frame
 
 .. image:: plots/frame.png
 
-The plot is drawn by ``doc/plots/plot_frame.py`` from the waveform that the conversion bench leaves at
-tt.
+The plot is drawn by ``doc/plots/plot_frame.py`` from the waveform that the conversion bench of the
+release run leaves at tt.
 
 Drawn core
 ----------
@@ -533,7 +535,31 @@ kit's KLayout deck or in Magic's full rules, and matches its schematic in LVS. T
 
 .. image:: plots/core_layout.png
 
-CORE_TABLE
+On the extracted netlist the fold bench of ``signoff/core.toml`` reads (limit 0.2% at every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fold loss at 136 nA
+     - fold delay
+     - empty capacitor's start
+   * - tt
+     - 0.138%
+     - 20.6 ns
+     - 7.9 mV
+   * - ss
+     - 0.133%
+     - 22.3 ns
+     - 7.0 mV
+   * - ff
+     - 0.174%
+     - 22.8 ns
+     - 9.5 mV
+   * - ss_lowcap (ss transistors, low capacitors)
+     - 0.156%
+     - 20.7 ns
+     - 8.5 mV
 
 Logic implementation
 --------------------
@@ -596,7 +622,71 @@ Crossings
 ``make crossings`` runs each block's shortest bench once at the crossings that the specification's ranges
 allow, with the limits of the channel.
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gm fit +-16 / +-64 mV
+     - range ratio
+     - loop phase margin 8 / 136 nA
+     - OUTB at +16 mV
+     - trip spread, hysteresis
+     - fold loss, delay
+     - trim step, DNL
+     - trim code, VRAMP, codes at -16 / +16 mV
+   * - ss, -40 C, 1.62 V, common mode -50 mV
+     - 0.47 / 0.75 LSB
+     - 3.886
+     - 70.8 / 87.1 deg
+     - 70.2 nA
+     - 0.024 mV, 0.97 mV
+     - 0.133%, 22.4 ns
+     - 0.848 nA, 0.013 LSB
+     - +3, 0.410 V, 32 / 4063
+   * - ff, 125 C, 1.62 V
+     - 0.52 / 0.98 LSB
+     - 3.834
+     - 70.7 / 84.9 deg
+     - 82.8 nA
+     - 0.072 mV, 1.33 mV
+     - 0.184%, 24.6 ns
+     - 1.208 nA, 0.020 LSB
+     - -2, 0.586 V, 48 / 4080
+   * - ss, low resistors and capacitors
+     - 275 / 280 LSB at code 0
+     - 3.862
+     - 68.1 / 86.2 deg
+     - 52.4 nA
+     - 0.032 mV, 0.93 mV
+     - 0.157%, 20.7 ns
+     - 0.878 nA, 0.013 LSB
+     - +26, 0.659 V, 42 / 4075
+   * - ff, high resistors and capacitors
+     - 0.19 / 0.47 LSB
+     - 3.872
+     - 73.5 / 86.0 deg
+     - 96.7 nA
+     - 0.134 mV, 1.29 mV
+     - 0.148%, 24.7 ns
+     - 1.127 nA, 0.022 LSB
+     - -16, 0.371 V, 39 / 4070
+   * - ff, 125 C, 1.98 V, common mode +50 mV
+     - 0.31 / 0.81 LSB
+     - 3.842
+     - 69.1 / 85.0 deg
+     - 84.9 nA
+     - 0.042 mV, 1.21 mV
+     - 0.174%, 22.8 ns
+     - 1.211 nA, 0.023 LSB
+     - -4, 0.595 V, 22 / 4055
+
+The fold, trim DAC and trim columns are from ``signoff sim benches/crossings.toml fold trim_dac trim`` of
+this release; every fold run counted its Gray steps with none invalid, and every trim left both ends of
+the range without a flag. The other columns are from the run before the trim DAC was added to the
+benches, and were not run again. With slow transistors and low resistors and capacitors, I0 (62.7 nA)
+falls below the signal swing (74.6 nA at -16 mV), so the bottom of both ranges clips at trim code 0. The
+trim search takes code +26 there. The Gm stage's fit was not run with that code; with 20 nA from a bench
+source into OUTA the gm bench read 0.29 and 0.94 LSB.
 
 Mismatch
 ~~~~~~~~
@@ -629,7 +719,7 @@ added; at code 0 the DAC leaves the tt offset unchanged (0.8545 mV before and af
      - 58.3 to 73.4 nA, every sample regulated
    * - trim search (``trim``)
      - tt
-     - TRIM_SAMPLES_TEXT
+     - trim codes -6 to +7, VRAMP 0.490 to 0.509 V, residual -0.47 to +0.48 steps to the next code (-0.48 to +0.51 mean steps), codes at -16 mV 16 to 47 and at +16 mV 4048 to 4078, no flag
 
 The comparator's offset shifts the fold threshold and every residue decision alike, so it scales the
 gain, which the trim takes out. It also widens or narrows the first code after each fold by the offset

@@ -330,6 +330,13 @@ Comparator fault hidden behind the later stages
    devices at l=20 in place of l=2, so both tails carry a tenth of their current. The delay becomes
    77.2 ns at 136 nA and 95.7 ns at 8 nA, and the narrow INL reads 4.65 LSB at tt (limit 3).
 
+Static trip beyond its ramp under the fault
+   The first sign-off run of the comparator fault stopped at ss, because the fault's trip lay 3.4 mV above
+   the threshold and the fold-delay deck's static ramp ended 3 mV above it, so no figure came and the
+   fault did not count as caught. The static ramp now spans +-30 mV at the same 0.2 mV/us within the
+   deck's 310 us, and the patched copy trips at all three corners
+   (``signoff sim`` of the deck on a patched copy at tt, ss and ff).
+
 INL line
    Against the best-fit line the narrow INL at tt read 1.05 LSB, and 3.09 LSB with the comparator fault,
    which fails the row by too little to show the fault at every corner. Against the end points it reads

@@ -64,10 +64,10 @@ marked (own). `signoff/pending` is empty, and both runs end SIGNOFF PASS.
 | trim DNL | 0.030 LSB | 0.013 LSB | 0.023 LSB | 0.5 LSB (own) | trim_dac, schematic |
 | trim DAC current into OUTA at code 0 | 0.0 pA | 0.0 pA | 1.3 pA | ±10 pA (own) | trim_dac, schematic |
 | trim DAC noise at full code, input-referred | 0.42 uVrms | 0.40 uVrms | 0.48 uVrms | 1 uVrms (own) | trim_dac, schematic |
-| trim code, VRAMP level | TRIM_TT | TRIM_SS | TRIM_FF | | trim, model and schematic |
-| residual offset after trim, steps to the next code | RES_TT | RES_SS | RES_FF | ±0.5 (own) | trim, model and schematic |
-| same, 30 samples | RES_SAMPLES | | | ±0.5 (own) | trim, model and schematic |
-| codes at −16 / +16 mV after trim, OVER or UNDER | ENDS_TT | ENDS_SS | ENDS_FF | none (own) | trim, model and schematic |
+| trim code, VRAMP level | +1, 0.502 V | +6, 0.409 V | −5, 0.594 V | | trim, model and schematic |
+| residual offset after trim, steps to the next code | +0.16 | +0.50 | −0.26 | ±0.5 (own) | trim, model and schematic |
+| same, 30 samples | −0.47 to +0.48 | | | ±0.5 (own) | trim, model and schematic |
+| codes at −16 / +16 mV after trim, OVER or UNDER | 28 / 4060, none | 18 / 4048, none | 41 / 4074, none | none (own) | trim, model and schematic |
 | logic testbench mismatches, unknown outputs after reset | 0, 0 | | | 0 | logic, RTL in Icarus |
 | flow violations, worst slack slow / fast with 5% derate | 0, 0.434 / 0.115 ns | | | 0, 0 ns | flow, routed netlist |
 
@@ -87,7 +87,10 @@ The model bench takes about four minutes a corner.
 
 `layout/core.tcl` draws `core` in Magic from the kit's device generators and standard cells, and
 `make layout` writes `build/layout/core.gds`. The core measures 221.3 x 139.9 um (30956 um²), has no DRC
-error in the kit's KLayout deck or in Magic's full rules, and matches its schematic in LVS. CORE_SENTENCE
+error in the kit's KLayout deck or in Magic's full rules, and matches its schematic in LVS. `signoff run
+signoff/core.toml` ends SIGNOFF PASS, with a fold loss on the extracted netlist of 0.138%, 0.133%,
+0.174% and 0.156% at tt, ss, ff and slow transistors with low capacitors (limit 0.2%). The planted
+fault `tests/faults/mim_via.patch` leaves out the via of one MIM unit, and LVS fails on it.
 
 ![the drawn core](doc/plots/core_layout.png)
 
