@@ -69,8 +69,7 @@ def channel_parameters(supply, vin, wide):
     # the current and capacitances from one transient, so that their ratio is the channel's own
     current = fold["injected_na"] * 1e-9
     slope = current / (fold["cap_total_pf"] * 1e-12)
-    delay = max(overshoot / slope, 1e-15)
-    return parameters.channel_at(current, fold, v_trip, [(1e-9, delay), (1e-6, delay)], residue_offset)
+    return parameters.channel_at(current, fold, v_trip, max(overshoot, 0.0) / slope, residue_offset)
 
 
 def main():

@@ -69,7 +69,7 @@ def ramp(channel_at_input, start, stop, per_code=SAMPLES_PER_CODE):
 
 
 def linearity(supply, folder):
-    """INL of both ranges, with the block parameters printed."""
+    """Prints the INL of both ranges, with the block parameters."""
     fold = parameters.fold_and_hold(supply, 0.0, 0)
     residue_offset, trip_fold = parameters.residue_trip()
     v_trip, delays = parameters.fold_delays()
@@ -80,13 +80,12 @@ def linearity(supply, folder):
     print(f"carried_ff = {fold['cap_carry_ff']:.3f}")
     print(f"leak_pa = {fold['leak_pa']:.3f}")
 
-    figures = {}
     for name, (wide, span, step) in RANGES.items():
         transfer = parameters.gm_transfer(supply, folder, wide, span, step)
 
         def channel_at_input(vin):
             current = model.interpolate(transfer, vin)
-            return parameters.channel_at(current, fold, v_trip, delays, residue_offset)
+            return parameters.channel_at(current, fold, v_trip, model.delay_at(delays, current), residue_offset)
 
         ramp_step, codes = ramp(channel_at_input, -span, span)
         levels = model.ramp_levels(-span, ramp_step, codes)
@@ -101,8 +100,6 @@ def linearity(supply, folder):
         print(f"raw_{name}_high = {codes[-1]}")
         print(f"inl_{name}_signed_lsb = {worst:.4f}")
         print(f"inl_{name}_lsb = {abs(worst):.4f}")
-        figures[name] = abs(worst)
-    return figures
 
 
 def main():

@@ -75,10 +75,9 @@ def main():
     # The fold run's own peak stands for the trip plus the delay at mid-scale. Under mismatch the trip
     # bench's comparator is another draw than the core's, so the two are not subtracted.
     peak_offset = fold["vpeak"] - model.RAMP_HIGH
-    instant = [(1e-9, 1e-15), (1e-6, 1e-15)]
 
     def raw(current, level):
-        channel = parameters.channel_at(current, fold, level + peak_offset, instant, residue_offset,
+        channel = parameters.channel_at(current, fold, level + peak_offset, 0.0, residue_offset,
                                         ramp_high=level)
         return model.convert(channel)
 

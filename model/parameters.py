@@ -78,15 +78,15 @@ def gm_transfer(supply, folder, wide, span, step):
     return swing_average(read_table(Path(folder) / table, 4))
 
 
-def channel_at(current, fold, v_trip, delays, residue_offset, ramp_high=model.RAMP_HIGH):
-    """The model's channel at one integrator current, capacitors and hold from the fold run."""
+def channel_at(current, fold, v_trip, delay, residue_offset, ramp_high=model.RAMP_HIGH):
+    """The model's channel at one integrator current and fold delay, capacitors and hold from the fold run."""
     return model.Channel(
         current=current,
         c_total=fold["cap1_total_pf"] * 1e-12,
         c_total_2=fold["cap_total_pf"] * 1e-12,
         c_carry=fold["cap_carry_ff"] * 1e-15,
         v_trip=v_trip,
-        delay=model.delay_at(delays, current),
+        delay=delay,
         leakage=fold["leak_pa"] * 1e-12,
         hold_step=fold["hold_step_mv"] * 1e-3,
         residue_offset=residue_offset,
