@@ -25,6 +25,22 @@ Logic clock counted twice through the bridges
    The conversion bench at ff then read -1 LSB (raw 2858 against the model's 2859, before the
    comparator and Gm stage repairs of this section).
 
+Testbench stand-in off by a thousand
+   The testbench's analog stand-in first scaled the capacitance as if pF V/nA were 1000 ns, where it is
+   1e6 ns, so 72 nA gave 20,930 folds. The stand-in now takes 4e6 nA ns per volt, and its cases agree with
+   the model (``tests/test_logic_cases.py``).
+
+START request lost after a one-clock START
+   A START request in cycle 0 came right after a one-clock START that had just begun the frame, so START
+   was never sampled low between them and no rising edge was seen. A request is a rising edge by design,
+   so the cases were reordered, the case generator refuses pulses that join, and the testbench reports
+   them as an error.
+
+Stand-in and model apart by the residue delay
+   The stand-in's comparator also rises a delay late on the falling residue ramp, so a case read 2558 in
+   the testbench against 2557 in the model. The generator gives the model the same condition as a residue
+   offset of the delay times the ramp's slope (40 uV at 20 ns); the model itself was not changed.
+
 Gm stage and bias
 -----------------
 
@@ -413,6 +429,15 @@ Search against two comparators
    Under mismatch those are two draws of the comparator, and 14 of 30 samples gave a peak below the trip
    and stopped. The search now takes the fold run's own peak as the fold level and the trip bench only for
    the residue offsets, whose level dependence is what it measures.
+
+Logic flow
+----------
+
+Metal 3 spacing at the core edge
+   With the stock 1 um core margin KLayout found 12 m3.2 violations at six places on the right edge, where
+   the last metal 4 strap's via stack came 25 nm below the metal 3 output pins, and routing took 3 min
+   49 s while the router reported none. ``CORE_MARGIN`` is 2 um in ``flow/config.mk``, and the bench
+   ``flow`` now reads zero violations in every report, with routing in 38 s.
 
 Drawn core
 ----------
