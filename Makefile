@@ -37,7 +37,7 @@ sim: all
 
 # each block's shortest bench at the corners beyond the locked three
 crossings: all
-	signoff sim benches/crossings.toml gm bdi outb trip fold trim_dac trim -j 4
+	signoff sim benches/crossings.toml gm bdi outb trip fold trim_dac trim noise_trimmed -j 4
 
 # whole-channel runs outside CI: range ends, a change of range, the analog frame under both integration methods
 records: all

@@ -6,12 +6,17 @@ and both ends at that code. The DAC adds its current to OUTA, where the injectio
 the ends at a neighbouring code take the same added current. The fold, hold and comparator trips come from the same run's block
 decks, and the model converts. The offsets of the comparator are taken as measured with VRAMP at
 0.5 V at every level that the search tries.
+
+With --noise the bench also prints the noise estimate at the code and VRAMP level that it keeps, built
+as in the model bench from the chain's .noise with the DAC at that code.
 """
 
+import argparse
 import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 from model import parameters  # noqa: E402
 from model import regfold_model as model  # noqa: E402
 from model import trim  # noqa: E402
-from model.spice_io import SimulationError, read_figures, run_command, run_deck  # noqa: E402
+from model.spice_io import SimulationError, read_figures, run_command, run_deck, signoff_environment  # noqa: E402
 
 SPAN = 0.016
 CODES = range(-32, 32)
@@ -61,8 +66,19 @@ def chain(supply, name, codes, end_code=0):
     return ends, dac_currents(log, codes)
 
 
-def main():
-    supply = float(os.environ["SIGNOFF_VDD"])
+@dataclass
+class Trim:
+    code: int
+    level: float           # VRAMP during integration
+    fold: dict             # the fold run's capacitors, carry, peak and hold
+    low: float             # integrator currents at -16 mV, 0 V and +16 mV at the code
+    zero: float
+    high: float
+    figures: dict          # what the bench prints of the search
+
+
+def search(supply):
+    """The trim code and VRAMP level at this corner or sample, with the currents at the code."""
     fold = parameters.fold_and_hold(supply, 0.0, 0)
     residue_offset, _ = parameters.residue_trip()
     ends, at_code = chain(supply, "trim_chain_ends", [0, -32, 31])
@@ -122,18 +138,55 @@ def main():
     step_mv = step / gm * 1e3
     flags = sum(int(result.over) + int(result.under) for result in (bottom, top))
 
-    print(f"trim_code = {code}")
-    print(f"trim_added_na = {(at_code[code] - untrimmed) * 1e9:.4f}")
-    print(f"vramp_v = {level:.5f}")
-    print(f"span_raw = {span}")
-    print(f"raw_zero = {zero.raw}")
-    print(f"code_low = {bottom.code}")
-    print(f"code_high = {top.code}")
-    print(f"end_flags = {flags}")
-    print(f"step_mv = {step_mv:.5f}")
-    print(f"residual_offset_mv = {residual_mv:.5f}")
-    print(f"residual_mean_steps = {residual_mv / step_mv:.4f}")
-    print(f"residual_steps = {trim.residual_steps(zero.raw, neighbour.raw):.4f}")
+    figures = {
+        "trim_code": code,
+        "trim_added_na": f"{(at_code[code] - untrimmed) * 1e9:.4f}",
+        "vramp_v": f"{level:.5f}",
+        "span_raw": span,
+        "raw_zero": zero.raw,
+        "code_low": bottom.code,
+        "code_high": top.code,
+        "end_flags": flags,
+        "step_mv": f"{step_mv:.5f}",
+        "residual_offset_mv": f"{residual_mv:.5f}",
+        "residual_mean_steps": f"{residual_mv / step_mv:.4f}",
+        "residual_steps": f"{trim.residual_steps(zero.raw, neighbour.raw):.4f}",
+    }
+    return Trim(code, level, fold, low + added[code], at_code[code], high + added[code], figures)
+
+
+def trimmed_noise(folder, found):
+    """Noise estimate at 0 V and +16 mV with the trim code and VRAMP level in place.
+
+    The fold charge is the capacitance that the fold run reads times the trimmed level, and the chain's
+    Gm is the slope across the range at the code.
+    """
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    window = model.INTEGRATE_CYCLES * model.CLOCK_PERIOD
+    capacitance = found.fold["cap1_total_pf"] * 1e-12
+    gm = (found.high - found.low) / (2 * SPAN)
+    comparator = parameters.comparator_spectrum(folder)
+    for name, vin, current in (("mid", 0.0, found.zero), ("top", SPAN, found.high)):
+        chain_noise = parameters.chain_noise(folder, f"trimmed_{name}", vin, window, found.code)
+        terms = model.conversion_noise(chain_noise, comparator, current, gm, temperature, capacitance,
+                                       found.level, window)
+        label = "" if name == "mid" else "_16mv"
+        parameters.print_noise(terms, label)
+        print(f"noise{label}_uvrms = {terms.total * 1e6:.4f}")
+    print(f"gm_us = {gm * 1e6:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--noise", action="store_true", help="also the noise estimate at the trimmed code")
+    noise = parser.parse_args().noise
+    supply = float(os.environ["SIGNOFF_VDD"])
+    _, _, folder = signoff_environment()
+    found = search(supply)
+    for name, value in found.figures.items():
+        print(f"{name} = {value}")
+    if noise:
+        trimmed_noise(folder, found)
 
 
 if __name__ == "__main__":

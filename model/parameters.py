@@ -46,6 +46,33 @@ def fold_delays():
     return figures["vtrip"], points
 
 
+def spectrum(path):
+    """Frequencies and density of a two-column wrdata spectrum."""
+    rows = read_table(path, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def comparator_spectrum(folder):
+    """The comparator's input-referred density at the 0.5 V threshold, from its own deck."""
+    run_deck(DECKS / "comparator.sp", "comparator")
+    return spectrum(Path(folder) / "comparator_noise.txt")
+
+
+def chain_noise(folder, name, vin, window, trim_code=0):
+    """Input-referred noise of the Gm stage, injection cells and trim DAC at a code, through the window from 1 Hz."""
+    table = f"gm_noise_{name}.txt"
+    run_deck(DECKS / "gm_noise.sp", f"gm_noise_{name}", {"vin": vin, "spectrum": table, "trim_index": trim_code % 64})
+    return model.windowed_noise(*spectrum(Path(folder) / table), window=window, start=1.0)
+
+
+def print_noise(terms, label=""):
+    """Prints the noise terms of a conversion in uVrms, each name carrying the label."""
+    print(f"noise{label}_gm_stage_uvrms = {terms.gm_stage * 1e6:.4f}")
+    print(f"noise{label}_reset_uvrms = {terms.reset * 1e6:.4f}")
+    print(f"noise{label}_comparator_coherent_uvrms = {terms.coherent * 1e6:.4f}")
+    print(f"noise{label}_comparator_independent_uvrms = {terms.independent * 1e6:.4f}")
+
+
 def swing_average(rows, points=SWING_POINTS):
     """Current against input, averaged over the capacitor levels of a nested sweep.
 

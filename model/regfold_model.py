@@ -195,6 +195,31 @@ def comparator_noise(frequencies, density, current, transconductance, capacitanc
     return DecisionNoise(coherent, independent)
 
 
+@dataclass
+class ConversionNoise:
+    gm_stage: float      # input-referred, the chain's .noise through the window
+    reset: float         # kTC of the capacitor resets
+    coherent: float      # comparator below the fold rate
+    independent: float   # comparator above it
+
+    @property
+    def total(self):
+        return math.sqrt(self.gm_stage ** 2 + self.reset ** 2 + self.coherent ** 2 + self.independent ** 2)
+
+
+def conversion_noise(gm_stage, comparator_spectrum, current, transconductance, temperature, capacitance=4e-12,
+                     threshold=RAMP_HIGH, window=INTEGRATE_CYCLES * CLOCK_PERIOD):
+    """Input-referred noise terms of one conversion at an integrator current.
+
+    The fold charge is the capacitance times the threshold, which the trim sets through VRAMP, so the
+    number of resets and decisions follows both.
+    """
+    folds = round(current * window / (capacitance * threshold))
+    resets = reset_noise(capacitance, temperature, folds + 1, transconductance, window)
+    decisions = comparator_noise(*comparator_spectrum, current, transconductance, capacitance, threshold, window)
+    return ConversionNoise(gm_stage, resets, decisions.coherent, decisions.independent)
+
+
 def interpolate(points, x):
     """Value at x, straight between (x, y) points that rise in x; x must lie within them."""
     for (x0, _), (x1, _) in zip(points, points[1:]):

@@ -278,3 +278,25 @@ def test_longer_fold_delay_bows_the_transfer_down():
         return m.worst([value for _, value in m.inl_from_levels(levels, "best")])
 
     assert abs(inl(10.0)) > 3 * abs(inl(1.0))
+
+
+def test_conversion_noise_adds_its_terms_in_power():
+    # a white comparator density, all of it above the fold rate, and 3 uV from the chain
+    frequencies, density = [1.0, 1e6, 1.00000001e6, 1e8], [0.0, 0.0, 1e-16, 1e-16]
+    noise = m.conversion_noise(3e-6, (frequencies, density), 72e-9, 4e-6, 300.0)
+    resets = m.reset_noise(4e-12, 300.0, 37, 4e-6, 1e-3)
+    fast = math.sqrt(1e-16 * (1e8 - 1e6)) * 4e-12 * math.sqrt(37) / (4e-6 * 1e-3)
+    assert noise.reset == pytest.approx(resets, rel=1e-9)
+    assert noise.independent == pytest.approx(fast, rel=1e-6)
+    assert noise.total == pytest.approx(math.sqrt(9e-12 + resets ** 2 + fast ** 2), rel=1e-9)
+
+
+def test_lower_threshold_raises_the_decision_terms():
+    # half the threshold doubles the folds and the coherent factor I / (Gm Vth)
+    frequencies, density = [1.0, 1e3, 1.000001e3, 1e9], [1e-12, 1e-12, 0.0, 0.0]
+    full = m.conversion_noise(0.0, (frequencies, density), 72e-9, 4e-6, 300.0, threshold=0.5)
+    half = m.conversion_noise(0.0, (frequencies, density), 72e-9, 4e-6, 300.0, threshold=0.25)
+    assert full.coherent > 0
+    assert half.coherent == pytest.approx(2 * full.coherent, rel=1e-6)
+    assert half.reset == pytest.approx(full.reset * math.sqrt(73 / 37), rel=1e-9)
+    assert half.gm_stage == full.gm_stage == 0.0

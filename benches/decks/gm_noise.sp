@@ -24,10 +24,21 @@ Xgm vdd 0 inp inn wide vbn vbp outa outb gm_stage
 Xbdia vdd 0 outa x vref vbota bdi
 Xbdib vdd 0 outb 0 vref vbota bdi
 
-* trim dac at code 0, its inputs through 1k
-Vtrim trim_drive 0 0
-Rtrim trim_drive trim 1k
-Xtrim vdd 0 vbn vbp trim trim trim trim trim trim outa trim_dac
+* trim dac at a code of TRIM[5:0] as an unsigned word, its inputs through 1k
+.param trim_word = {trim_index}
+Vtrim5 trim5_drive 0 {vdd*(floor(trim_word/32) - 2*floor(trim_word/64))}
+Vtrim4 trim4_drive 0 {vdd*(floor(trim_word/16) - 2*floor(trim_word/32))}
+Vtrim3 trim3_drive 0 {vdd*(floor(trim_word/8) - 2*floor(trim_word/16))}
+Vtrim2 trim2_drive 0 {vdd*(floor(trim_word/4) - 2*floor(trim_word/8))}
+Vtrim1 trim1_drive 0 {vdd*(floor(trim_word/2) - 2*floor(trim_word/4))}
+Vtrim0 trim0_drive 0 {vdd*(trim_word - 2*floor(trim_word/2))}
+Rtrim5 trim5_drive trim5 1k
+Rtrim4 trim4_drive trim4 1k
+Rtrim3 trim3_drive trim3 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim0 trim0_drive trim0 1k
+Xtrim vdd 0 vbn vbp trim5 trim4 trim3 trim2 trim1 trim0 outa trim_dac
 
 * integration node held at 0.25 V, its current read as 1 V per uA
 Vx x 0 0.25
