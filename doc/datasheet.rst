@@ -209,11 +209,12 @@ channel leaves reset idle in single-conversion mode.
 Trim
 ----
 
-The trim DAC (``spice/trim_dac.spice``) adds code x 1 nA into OUTA, from -32 to +31 nA. Its 39 source
+The trim DAC (``spice/trim_dac.spice``) adds code x 1 nA into OUTA, from -32 to +31 nA. Its 47 source
 units are strings of long LVT PMOS devices on the VBP reference with a shared poly degeneration, so the
 step follows I0 over the corners. Bits 0 to 4 steer 1 to 16 units to OUTA or to VSS through transmission
-gates, so every unit stays on. The sign bit steers a 32-unit NMOS sink, mirrored from eight source units
-through cascoded columns, to OUTA or to VDD. The equal n+ and p+ drains of the transmission gates keep
+gates, so every unit stays on. The sign bit steers a 32-unit NMOS sink to OUTA or to VDD. The sink is
+mirrored 1:2 from sixteen source units through cascoded columns whose long stacks run in strong
+inversion, which keeps their flicker noise low at negative codes. The equal n+ and p+ drains of the transmission gates keep
 the leakage into OUTA at 125 C near 1 pA.
 
 The gain is set by the VRAMP level, because the fold charge is the capacitance times the threshold and the
@@ -297,6 +298,12 @@ extracted layout of the core. Limits marked (own) are rows of the project's own.
      - 4.77 uVrms
      -  
      - model
+   * - noise estimate at the trim code and VRAMP level, ±16 mV, 0 V
+     - 3.84 uVrms
+     - 3.75 uVrms
+     - 4.26 uVrms
+     - 5 uVrms (own)
+     - noise_trimmed, model
    * - charge lost per fold at 136 nA
      - 0.138%
      - 0.133%
@@ -375,10 +382,10 @@ extracted layout of the core. Limits marked (own) are rows of the project's own.
      - 1.3 pA
      - ±10 pA (own)
      - trim_dac, schematic
-   * - trim DAC noise at full code, input-referred
-     - 0.42 uVrms
-     - 0.40 uVrms
-     - 0.48 uVrms
+   * - trim DAC noise at full positive code, input-referred
+     - 0.43 uVrms
+     - 0.41 uVrms
+     - 0.49 uVrms
      - 1 uVrms (own)
      - trim_dac, schematic
    * - trim code, VRAMP level
@@ -447,8 +454,8 @@ analysis. It is the ``.noise`` spectrum of the Gm stage with the injection cell 
 0, input-referred and weighted by the 1 ms window from 1 Hz, plus the kTC noise of the capacitor resets
 and the comparator's input noise at the fold decisions. The comparator's noise below the fold rate shifts
 every fold's threshold alike, so it is weighted through the window and scaled to the input by
-I/(Gm Vth). The rest adds over the decisions as independent samples. The trim DAC at full code adds
-0.42 uVrms at tt, 0.40 at ss and 0.48 at ff in quadrature (bench ``trim_dac``).
+I/(Gm Vth). The rest adds over the decisions as independent samples. The trim DAC at full positive code
+adds 0.43 uVrms at tt, 0.41 at ss and 0.49 at ff in quadrature (bench ``trim_dac``).
 
 The terms at each corner, from the model bench of the release run (limit 5 uVrms at 0 V):
 
@@ -499,6 +506,38 @@ The terms at each corner, from the model bench of the release run (limit 5 uVrms
      - 4.77 uVrms
 
 .. image:: plots/noise.png
+
+With the trim in place the estimate is taken again at the code and VRAMP level that the trim search finds
+(bench ``noise_trimmed``). The chain's spectrum then holds the DAC at that code, with its sink at negative
+codes, and the fold charge is the fold run's capacitance times the trimmed level, which sets the number
+of resets and decisions and the comparator's factor I/(Gm Vth). The comparator's spectrum is the one
+taken at the 0.5 V threshold. From the release run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim code, VRAMP
+     - Gm stage with the DAC at the code
+     - total, 0 V
+     - total, +16 mV
+   * - tt
+     - +1, 0.502 V
+     - 3.48 uV
+     - 3.84 uVrms
+     - 4.18 uVrms
+   * - ss
+     - +6, 0.409 V
+     - 3.41 uV
+     - 3.75 uVrms
+     - 4.08 uVrms
+   * - ff
+     - -5, 0.594 V
+     - 3.89 uV
+     - 4.26 uVrms
+     - 4.62 uVrms
+
+The row ``noise_trimmed`` holds the total at 0 V to 5 uVrms. The crossings below carry the same figure.
 
 Fold loss and delay
 -------------------
@@ -634,6 +673,7 @@ allow, with the limits of the channel.
      - fold loss, delay
      - trim step, DNL
      - trim code, VRAMP, codes at -16 / +16 mV
+     - noise at the trim code, 0 / +16 mV
    * - ss, -40 C, 1.62 V, common mode -50 mV
      - 0.47 / 0.75 LSB
      - 3.886
@@ -641,8 +681,9 @@ allow, with the limits of the channel.
      - 70.2 nA
      - 0.024 mV, 0.97 mV
      - 0.133%, 22.4 ns
-     - 0.848 nA, 0.013 LSB
+     - 0.848 nA, 0.001 LSB
      - +3, 0.410 V, 32 / 4063
+     - 3.75 / 4.07 uVrms
    * - ff, 125 C, 1.62 V
      - 0.52 / 0.98 LSB
      - 3.834
@@ -650,8 +691,9 @@ allow, with the limits of the channel.
      - 82.8 nA
      - 0.072 mV, 1.33 mV
      - 0.184%, 24.6 ns
-     - 1.208 nA, 0.020 LSB
-     - -2, 0.586 V, 48 / 4080
+     - 1.207 nA, 0.020 LSB
+     - -2, 0.586 V, 50 / 4082
+     - 4.32 / 4.70 uVrms
    * - ss, low resistors and capacitors
      - 275 / 280 LSB at code 0
      - 3.862
@@ -659,8 +701,9 @@ allow, with the limits of the channel.
      - 52.4 nA
      - 0.032 mV, 0.93 mV
      - 0.157%, 20.7 ns
-     - 0.878 nA, 0.013 LSB
+     - 0.878 nA, 0.001 LSB
      - +26, 0.659 V, 42 / 4075
+     - 3.26 / 3.47 uVrms
    * - ff, high resistors and capacitors
      - 0.19 / 0.47 LSB
      - 3.872
@@ -668,8 +711,9 @@ allow, with the limits of the channel.
      - 96.7 nA
      - 0.134 mV, 1.29 mV
      - 0.148%, 24.7 ns
-     - 1.127 nA, 0.022 LSB
-     - -16, 0.371 V, 39 / 4070
+     - 1.127 nA, 0.021 LSB
+     - -16, 0.371 V, 41 / 4071
+     - 4.98 / 5.51 uVrms
    * - ff, 125 C, 1.98 V, common mode +50 mV
      - 0.31 / 0.81 LSB
      - 3.842
@@ -677,15 +721,19 @@ allow, with the limits of the channel.
      - 84.9 nA
      - 0.042 mV, 1.21 mV
      - 0.174%, 22.8 ns
-     - 1.211 nA, 0.023 LSB
-     - -4, 0.595 V, 22 / 4055
+     - 1.211 nA, 0.019 LSB
+     - -4, 0.595 V, 24 / 4057
+     - 4.23 / 4.59 uVrms
 
-The fold, trim DAC and trim columns are from ``signoff sim benches/crossings.toml fold trim_dac trim`` of
-this release; every fold run counted its Gray steps with none invalid, and every trim left both ends of
-the range without a flag. The other columns are from the run before the trim DAC was added to the
-benches, and were not run again. With slow transistors and low resistors and capacitors, I0 (62.7 nA)
-falls below the signal swing (74.6 nA at -16 mV), so the bottom of both ranges clips at trim code 0. The
-trim search takes code +26 there. The Gm stage's fit was not run with that code; with 20 nA from a bench
+The trim DAC, trim and noise columns are from ``signoff sim benches/crossings.toml trim_dac trim
+noise_trimmed`` with the present trim DAC, and every trim left both ends of the range without a flag.
+The noise at +16 mV is printed and not held to a limit. It exceeds 5 uVrms with fast transistors and high
+resistors and capacitors. The fold column is from ``signoff sim benches/crossings.toml fold`` of the
+previous release (the fold bench holds no trim DAC), and every fold run counted its Gray steps with none
+invalid. The other columns are from the run before the trim DAC was added to the benches, and were not
+run again. With slow transistors and low resistors and capacitors, I0 (62.7 nA) falls below the signal
+swing (74.6 nA at -16 mV), so the bottom of both ranges clips at trim code 0. The trim search takes code
++26 there. The Gm stage's fit was not run with that code; with 20 nA from a bench
 source into OUTA the gm bench read 0.29 and 0.94 LSB.
 
 Mismatch
@@ -719,7 +767,7 @@ added; at code 0 the DAC leaves the tt offset unchanged (0.8545 mV before and af
      - 58.3 to 73.4 nA, every sample regulated
    * - trim search (``trim``)
      - tt
-     - trim codes -6 to +7, VRAMP 0.490 to 0.509 V, residual -0.47 to +0.48 steps to the next code (-0.48 to +0.51 mean steps), codes at -16 mV 16 to 47 and at +16 mV 4048 to 4078, no flag
+     - trim codes -6 to +8, VRAMP 0.491 to 0.507 V, residual -0.48 to +0.47 steps to the next code (-0.48 to +0.48 mean steps), codes at -16 mV 18 to 48 and at +16 mV 4049 to 4078, no flag
 
 The comparator's offset shifts the fold threshold and every residue decision alike, so it scales the
 gain, which the trim takes out. It also widens or narrows the first code after each fold by the offset
@@ -786,6 +834,9 @@ Limitations
 - The empty capacitor starts at 7 to 9.5 mV, against 2 mV in the plan's budget for the fine count against
   the fold. Its effect is in the model and in the INL rows.
 - Noise is an estimate from ``.noise`` and the window, not a transient measurement.
+- At the trim code, the noise estimate at +16 mV reads 5.51 uVrms with fast transistors and high resistors
+  and capacitors, where the trim takes code -16 and VRAMP 0.371 V. The row ``noise_trimmed`` holds the
+  figure at 0 V (4.98 uVrms there), like the row ``noise``.
 - The logic's Liberty corners stop at 1.60 V and 100 C (slow) and 1.95 V and -40 C (fast), the kit's
   nearest to the specified range.
 - The wide range at 0 V reads 3 LSB below the model in the whole-channel record, cause not traced.

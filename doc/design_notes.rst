@@ -387,8 +387,9 @@ Sign step from a plain mirror
    A plain NMOS mirror for the 32-unit sink, with its diode and output at different drain voltages, made
    the step at the sign carry 2% large (0.67 LSB). With a short standard cascode (l=0.15) the higher
    threshold put the mirror stacks in triode and the step came out 15% off. The columns now have an LVT
-   cascode (w=4, l=2) on the shared gate, which holds the stack drains at 0.15 to 0.18 V in the diode and
-   in every output column alike.
+   cascode (w=4, l=2) on the shared gate, which holds the stack drains of the diode and of every output
+   column within 3 mV of each other (0.32 to 0.43 V over tt, ss and ff in a scratch operating point at
+   code -16, with the strong-inversion stacks described below).
 
 Leakage of the bit switches at 125 C
    Five p+ switch drains on OUTA leaked 29 pA at ff. Transmission gates, whose equal n+ and p+ drain areas
@@ -429,6 +430,32 @@ Search against two comparators
    Under mismatch those are two draws of the comparator, and 14 of 30 samples gave a peak below the trip
    and stopped. The search now takes the fold run's own peak as the fold level and the trip bench only for
    the residue offsets, whose level dependence is what it measures.
+
+Sink noise at negative codes
+   At fast transistors with high resistors and capacitors (``ff_high_rc``) the trim search takes code
+   -16 and VRAMP 0.371 V, and the noise estimate at that setting read 5.33 uVrms against the
+   specification's 5 uVrms (``signoff sim`` of bench ``noise_trimmed`` at ``ff_high_rc`` on the previous
+   trim DAC). At code -5, the trim at ff, it read 4.55 uVrms. Every noise row had been taken at code 0,
+   where the sign bit's sink is off OUTA. The sink was eight units into a 1:4 mirror of two w=4, l=20
+   devices a column in weak inversion, so the diode column's flicker reached OUTA four times over. In
+   scratch ``.noise`` runs of the chain at that crossing and code, with the contribution of every device
+   written out (not kept), the trim DAC gave 2.24 uV of the chain's 4.80 uV, of which the diode column
+   alone gave 1.76 uV. Three changes were tried there, each by its trim DAC share:
+
+   - 32 units into four diode columns, a 1:1 mirror with the same columns: 1.39 uV, for 24 nA more
+     supply.
+   - The same 1:4 mirror with twice the stack area (four w=4, l=20 devices a column): 1.90 uV.
+   - Columns in strong inversion at about the same area, w=0.42 in stacks of eight to sixteen l=20
+     devices, with 8 to 32 units on the diode side: 0.87 to 1.42 uV, but no operating point at ss,
+     -40 C with that width, even for one column fed by an ideal 8 nA.
+
+   The sink is now sixteen units into two diode columns, a 1:2 mirror, and every column is a stack of
+   twelve w=0.6, l=20 devices (w/l of 1/400, strong inversion) under the LVT cascode: 1.18 uV in the
+   same scratch run, 78 nA of supply at tt. The estimate at ``ff_high_rc`` reads 4.98 uVrms and at ff
+   4.26 uVrms (bench ``noise_trimmed``). What is left above 4.8 uVrms there is the Gm stage with its
+   references and the comparator at the lower VRAMP level, which no change to the sink reaches. The bench
+   takes the fold capacitance from the fold run and the trimmed level as the threshold, which reads
+   about 0.1 uVrms above an estimate at 4 pF and 0.5 V.
 
 Logic flow
 ----------

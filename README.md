@@ -50,6 +50,7 @@ marked (own). `signoff/pending` is empty, and both runs end SIGNOFF PASS.
 | INL, ±64 mV, end-point line | 1.59 LSB | 2.00 LSB | 2.25 LSB | 3 LSB (stretch 1.5) | model |
 | noise estimate, ±16 mV, 0 V | 3.83 uVrms | 3.63 uVrms | 4.30 uVrms | 5 uVrms (stretch 3) | model |
 | noise estimate, ±16 mV, +16 mV | 4.17 uVrms | 3.87 uVrms | 4.77 uVrms | | model |
+| noise estimate at the trim code and VRAMP level, 0 V | 3.84 uVrms | 3.75 uVrms | 4.26 uVrms | 5 uVrms (own) | noise_trimmed, model |
 | charge lost per fold at 136 nA | 0.138% | 0.133% | 0.174% | 0.2% | fold, extracted core |
 | invalid Gray steps of the fold count | 0 | 0 | 0 | 0 (own) | fold, extracted core |
 | range gain ratio | 3.8725 | 3.8895 | 3.8403 | drift 1.5% (0.83%) | gm, schematic |
@@ -63,7 +64,7 @@ marked (own). `signoff/pending` is empty, and both runs end SIGNOFF PASS.
 | trim step | 0.988 nA | 0.848 nA | 1.211 nA | 0.8 to 1.25 nA (own) | trim_dac, schematic |
 | trim DNL | 0.030 LSB | 0.013 LSB | 0.023 LSB | 0.5 LSB (own) | trim_dac, schematic |
 | trim DAC current into OUTA at code 0 | 0.0 pA | 0.0 pA | 1.3 pA | ±10 pA (own) | trim_dac, schematic |
-| trim DAC noise at full code, input-referred | 0.42 uVrms | 0.40 uVrms | 0.48 uVrms | 1 uVrms (own) | trim_dac, schematic |
+| trim DAC noise at full positive code, input-referred | 0.43 uVrms | 0.41 uVrms | 0.49 uVrms | 1 uVrms (own) | trim_dac, schematic |
 | trim code, VRAMP level | +1, 0.502 V | +6, 0.409 V | −5, 0.594 V | | trim, model and schematic |
 | residual offset after trim, steps to the next code | +0.16 | +0.50 | −0.26 | ±0.5 (own) | trim, model and schematic |
 | same, 30 samples | −0.47 to +0.48 | | | ±0.5 (own) | trim, model and schematic |
