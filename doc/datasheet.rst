@@ -367,13 +367,13 @@ extracted layout of the core. Limits marked (own) are rows of the project's own.
    * - trim step
      - 0.988 nA
      - 0.848 nA
-     - 1.211 nA
+     - 1.210 nA
      - 0.8 to 1.25 nA (own)
      - trim_dac, schematic
    * - trim DNL
-     - 0.030 LSB
-     - 0.013 LSB
-     - 0.023 LSB
+     - 0.008 LSB
+     - 0.001 LSB
+     - 0.019 LSB
      - 0.5 LSB (own)
      - trim_dac, schematic
    * - trim DAC current into OUTA at code 0
@@ -397,11 +397,11 @@ extracted layout of the core. Limits marked (own) are rows of the project's own.
    * - residual offset after trim, steps to the next code
      - +0.16
      - +0.50
-     - -0.26
+     - -0.30
      - ±0.5 (own)
      - trim, model and schematic
    * - same, 30 samples
-     - -0.47 to +0.48
+     - -0.48 to +0.47
      -  
      -  
      - ±0.5 (own)
@@ -409,7 +409,7 @@ extracted layout of the core. Limits marked (own) are rows of the project's own.
    * - codes at −16 / +16 mV after trim, OVER or UNDER
      - 28 / 4060, none
      - 18 / 4048, none
-     - 41 / 4074, none
+     - 43 / 4075, none
      - none (own)
      - trim, model and schematic
    * - logic testbench mismatches, unknown outputs after reset

@@ -61,14 +61,14 @@ marked (own). `signoff/pending` is empty, and both runs end SIGNOFF PASS.
 | residue trip spread, 0.02 to 0.48 V | 0.041 mV | 0.024 mV | 0.042 mV | 2 mV (own) | trip, schematic |
 | comparator hysteresis, 30 samples | 0.96 to 3.55 mV | | | 0.2 mV (own) | trip, schematic |
 | OUTB current at +16 mV, 30 samples | | 58.3 to 73.4 nA | | 8 nA (own) | outb, schematic |
-| trim step | 0.988 nA | 0.848 nA | 1.211 nA | 0.8 to 1.25 nA (own) | trim_dac, schematic |
-| trim DNL | 0.030 LSB | 0.013 LSB | 0.023 LSB | 0.5 LSB (own) | trim_dac, schematic |
+| trim step | 0.988 nA | 0.848 nA | 1.210 nA | 0.8 to 1.25 nA (own) | trim_dac, schematic |
+| trim DNL | 0.008 LSB | 0.001 LSB | 0.019 LSB | 0.5 LSB (own) | trim_dac, schematic |
 | trim DAC current into OUTA at code 0 | 0.0 pA | 0.0 pA | 1.3 pA | ±10 pA (own) | trim_dac, schematic |
 | trim DAC noise at full positive code, input-referred | 0.43 uVrms | 0.41 uVrms | 0.49 uVrms | 1 uVrms (own) | trim_dac, schematic |
 | trim code, VRAMP level | +1, 0.502 V | +6, 0.409 V | −5, 0.594 V | | trim, model and schematic |
-| residual offset after trim, steps to the next code | +0.16 | +0.50 | −0.26 | ±0.5 (own) | trim, model and schematic |
-| same, 30 samples | −0.47 to +0.48 | | | ±0.5 (own) | trim, model and schematic |
-| codes at −16 / +16 mV after trim, OVER or UNDER | 28 / 4060, none | 18 / 4048, none | 41 / 4074, none | none (own) | trim, model and schematic |
+| residual offset after trim, steps to the next code | +0.16 | +0.50 | −0.30 | ±0.5 (own) | trim, model and schematic |
+| same, 30 samples | −0.48 to +0.47 | | | ±0.5 (own) | trim, model and schematic |
+| codes at −16 / +16 mV after trim, OVER or UNDER | 28 / 4060, none | 18 / 4048, none | 43 / 4075, none | none (own) | trim, model and schematic |
 | logic testbench mismatches, unknown outputs after reset | 0, 0 | | | 0 | logic, RTL in Icarus |
 | flow violations, worst slack slow / fast with 5% derate | 0, 0.434 / 0.115 ns | | | 0, 0 ns | flow, routed netlist |
 
@@ -80,7 +80,9 @@ and the noise at every corner. The datasheet gives the methods and the design no
 
 The conversion bench (three ngspice runs and one frame of the whole channel with the logic in Icarus)
 took 8 min 20 s at tt with one ngspice thread (`signoff sim signoff/regfold.toml conv --corner tt`).
-The model bench takes about four minutes a corner.
+The model bench took 10 min 48 s at tt alone on the machine (`signoff sim signoff/regfold.toml model --corner
+tt`). In `signoff run`, with every core busy, the conversion bench took 20 to 22 minutes a corner and the model
+bench about 15, so `signoff/regfold.toml` doubles every time-out (`patience = 2`).
 
 ![INL of both ranges at the three corners](doc/plots/inl.png)
 
