@@ -565,3 +565,13 @@ Counter flops upset by loose time steps
    the default ``reltol`` gave 36 Gray steps with one invalid, at 643.199 us, where COMP stood at 0.22 V
    and the count clock at 7 mV, so again no clock edge reached the flop. Gear at ``reltol=1e-4`` gave 35
    steps with none invalid. The circuit was not changed.
+
+Model bench past its time-out
+   With the trim DAC's new sink the first ``signoff run`` stopped the model bench at tt after its
+   15 minutes, while eight runs shared the machine and the conversion bench took 20 to 22 minutes a
+   corner. The chain's DC decks solve every point through dynamic gmin stepping, which the injection loop
+   forces (it does not happen with the injection cells replaced by sources, and neither ``itl2``,
+   ``abstol``, ``vntol`` nor the pivot tolerances removed it), and the sink's twelve-device stacks and
+   eight more units made those decks about 40% slower (narrow transfer at tt 222 against 158 s, alone on
+   the machine). The circuit was kept for its noise, and ``signoff/regfold.toml`` doubles every time-out
+   with ``patience = 2``.
