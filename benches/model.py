@@ -106,7 +106,6 @@ def main():
         parameters.print_noise(terms, label)
         print(f"current{label}_na = {current * 1e9:.4f}")
         print(f"gm{label}_us = {gm * 1e6:.4f}")
-        print(f"noise{label}_uvrms = {terms.total * 1e6:.4f}")
 
 
 if __name__ == "__main__":

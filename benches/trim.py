@@ -172,7 +172,6 @@ def trimmed_noise(folder, found):
                                        found.level, window)
         label = "" if name == "mid" else "_16mv"
         parameters.print_noise(terms, label)
-        print(f"noise{label}_uvrms = {terms.total * 1e6:.4f}")
     print(f"gm_us = {gm * 1e6:.4f}")
 
 

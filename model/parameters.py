@@ -66,11 +66,12 @@ def chain_noise(folder, name, vin, window, trim_code=0):
 
 
 def print_noise(terms, label=""):
-    """Prints the noise terms of a conversion in uVrms, each name carrying the label."""
+    """Prints the noise terms of a conversion and their total in uVrms, each name carrying the label."""
     print(f"noise{label}_gm_stage_uvrms = {terms.gm_stage * 1e6:.4f}")
     print(f"noise{label}_reset_uvrms = {terms.reset * 1e6:.4f}")
     print(f"noise{label}_comparator_coherent_uvrms = {terms.coherent * 1e6:.4f}")
     print(f"noise{label}_comparator_independent_uvrms = {terms.independent * 1e6:.4f}")
+    print(f"noise{label}_uvrms = {terms.total * 1e6:.4f}")
 
 
 def swing_average(rows, points=SWING_POINTS):
