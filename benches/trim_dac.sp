@@ -167,7 +167,7 @@ alter vtrim0 dc = $supply
 dc vdiff -1m 1m 1m
 let gm = (i(vx)[2] - i(vx)[0])/2m
 if gm le 0
-  echo "error: the chain transconductance at full code is not positive"
+  echo "error: the chain transconductance at full positive code is not positive"
   quit 1
 end
 set gm = "$&gm"

@@ -44,8 +44,10 @@ Operating conditions
    * - Clock (CLK)
      - 256 kHz
    * - Ramp (VRAMP)
-     - the trimmed level during integration (0.41 to 0.59 V at the three corners), falling to 1/64 of
-       it over residue cycles 264 to 327
+     - the trimmed level during integration (the narrow range's levels are 0.41 to 0.59 V at the three
+       corners). COMP is sampled at the rising CLK edges that begin cycles 264 to 327. At the k-th of
+       them (k = 0 to 63) VRAMP must have settled at (64 - k)/64 of its level, so a stepped ramp changes
+       between those edges, not on them.
 
 Analog top
 ----------
@@ -206,6 +208,10 @@ and starts the next frame directly after cycle 339, and several requests in one 
 frame. START is ignored in continuous mode, and a START held high through reset is not a request. The
 channel leaves reset idle in single-conversion mode.
 
+The first frame after power-up, or after IBIAS is applied, is discarded, because the bias currents, VREF
+and the injection loop start from rest while it integrates. No bench of this release simulates the
+start-up, so no shorter wait is given.
+
 Trim
 ----
 
@@ -214,8 +220,8 @@ units are strings of long LVT PMOS devices on the VBP reference with a shared po
 step follows I0 over the corners. Bits 0 to 4 steer 1 to 16 units to OUTA or to VSS through transmission
 gates, so every unit stays on. The sign bit steers a 32-unit NMOS sink to OUTA or to VDD. The sink is
 mirrored 1:2 from sixteen source units through cascoded columns whose long stacks run in strong
-inversion, which keeps their flicker noise low at negative codes. The equal n+ and p+ drains of the transmission gates keep
-the leakage into OUTA at 125 C near 1 pA.
+inversion, which keeps their flicker noise low at negative codes. The equal n+ and p+ drains of the
+transmission gates keep the leakage into OUTA at 125 C near 1 pA.
 
 The gain is set by the VRAMP level, because the fold charge is the capacitance times the threshold and the
 residue ramp starts from the same level. The trim search (``benches/trim.py``) finds both settings from
@@ -231,6 +237,14 @@ block simulations at the operating corner:
 
 The search prints the residual offset (the input that reads code 2048) in trim steps, and the codes at
 +-16 mV with their flags.
+
+Each range has its own trim code and VRAMP level, found by the same steps over its own span (+-64 mV for
+the wide range). The narrow range's settings can leave the bottom of the wide range reading UNDER. The
+search of this release runs the narrow range only, and every trim figure in this datasheet is the narrow
+range's.
+
+A trim holds at the supply and temperature at which it was found. It is found again when either moves,
+because the front end's offset and gain move with both.
 
 Results
 -------
@@ -388,7 +402,7 @@ extracted layout of the core. Limits marked (own) are rows of the project's own.
      - 0.49 uVrms
      - 1 uVrms (own)
      - trim_dac, schematic
-   * - trim code, VRAMP level
+   * - trim code, VRAMP level, ±16 mV range
      - +1, 0.502 V
      - +6, 0.409 V
      - -5, 0.594 V
@@ -455,7 +469,9 @@ analysis. It is the ``.noise`` spectrum of the Gm stage with the injection cell 
 and the comparator's input noise at the fold decisions. The comparator's noise below the fold rate shifts
 every fold's threshold alike, so it is weighted through the window and scaled to the input by
 I/(Gm Vth). The rest adds over the decisions as independent samples. The trim DAC at full positive code
-adds 0.43 uVrms at tt, 0.41 at ss and 0.49 at ff in quadrature (bench ``trim_dac``).
+adds 0.43 uVrms at tt, 0.41 at ss and 0.49 at ff in quadrature (bench ``trim_dac``). Negative codes
+switch in the sink and add more noise. The row ``noise`` and the table below are taken at code 0; the
+row ``noise_trimmed`` further down is taken at the trim search's code.
 
 The terms at each corner, from the model bench of the release run (limit 5 uVrms at 0 V):
 
@@ -537,6 +553,7 @@ taken at the 0.5 V threshold. From the release run:
      - 4.26 uVrms
      - 4.62 uVrms
 
+At ff the code -5 switches in the sink, and the Gm stage's term rises from 3.76 uV at code 0 to 3.89 uV.
 The row ``noise_trimmed`` holds the total at 0 V to 5 uVrms. The crossings below carry the same figure.
 
 Fold loss and delay
@@ -814,11 +831,11 @@ extracted core, recorded once before the trim DAC was added to the top. They wer
 
 OUTB follows the signal at both ends, and the transfer is not cut. At -60 mV in the wide range the
 integrator receives 5.9 nA before trim, below the 8 nA floor, and the first fold came about 32 us later
-in the frame than the model's while the injection loop started up. The model does not hold that delay,
-and the trim lifts the current above the floor. The change of range is applied at the next frame's
-clear, and the first wide frame reads exactly what a wide frame from the start reads. At 0 V the wide
-range reads 3 LSB below the model, with the channel's fold periods in the frame about 0.17% longer than
-in the model's fold deck (29.88 against 29.83 us). The cause of that difference was not traced.
+in the frame than the model's while the injection loop started up. The model does not hold that delay.
+The change of range is applied at the next frame's clear, and the first wide frame reads exactly what a
+wide frame from the start reads. At 0 V the wide range reads 3 LSB below the model, with the channel's
+fold periods in the frame about 0.17% longer than in the model's fold deck (29.88 against 29.83 us). The
+cause of that difference was not traced.
 
 The analog frame alone (``frame_trap``, ``frame_gear``), with bench sources in place of the logic,
 counted 36 Gray steps with one invalid under trapezoidal integration at the default tolerance, and 35 with

@@ -65,7 +65,7 @@ marked (own). `signoff/pending` is empty, and both runs end SIGNOFF PASS.
 | trim DNL | 0.008 LSB | 0.001 LSB | 0.019 LSB | 0.5 LSB (own) | trim_dac, schematic |
 | trim DAC current into OUTA at code 0 | 0.0 pA | 0.0 pA | 1.3 pA | ±10 pA (own) | trim_dac, schematic |
 | trim DAC noise at full positive code, input-referred | 0.43 uVrms | 0.41 uVrms | 0.49 uVrms | 1 uVrms (own) | trim_dac, schematic |
-| trim code, VRAMP level | +1, 0.502 V | +6, 0.409 V | −5, 0.594 V | | trim, model and schematic |
+| trim code, VRAMP level, ±16 mV range | +1, 0.502 V | +6, 0.409 V | −5, 0.594 V | | trim, model and schematic |
 | residual offset after trim, steps to the next code | +0.16 | +0.50 | −0.30 | ±0.5 (own) | trim, model and schematic |
 | same, 30 samples | −0.48 to +0.47 | | | ±0.5 (own) | trim, model and schematic |
 | codes at −16 / +16 mV after trim, OVER or UNDER | 28 / 4060, none | 18 / 4048, none | 43 / 4075, none | none (own) | trim, model and schematic |
@@ -76,7 +76,11 @@ The model rows are estimates from block simulations at the corner: INL from a sl
 range on the raw result before trim, and noise from `.noise` of the Gm stage with flicker from 1 Hz plus
 the kTC and comparator terms, because ngspice devices are silent in transient. The stretch rows (INL
 1.5 LSB, noise 3 uVrms) gate nothing; the wide INL misses 1.5 LSB at every corner, the narrow INL at ff,
-and the noise at every corner. The datasheet gives the methods and the design notes the causes.
+and the noise at every corner. The noise rows of the model are taken at trim code 0 and the trim DAC's
+noise row at full positive code; negative codes switch in the sink and add more noise, which the row
+`noise_trimmed` holds at the trim search's code. The trim rows are the narrow range's: each range needs
+a trim of its own, found again when supply or temperature move. The datasheet gives the methods and the
+design notes the causes.
 
 The conversion bench (three ngspice runs and one frame of the whole channel with the logic in Icarus)
 took 8 min 20 s at tt with one ngspice thread (`signoff sim signoff/regfold.toml conv --corner tt`).
